@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# Makefile   build, test and sign-off of ribbon-tally
+# ------------------------------------------------------------------
+
+PYTHON_BASE ?= $(shell command -v python3.11 || command -v python3)
+VENV        ?= .venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     ?= signoff
+
+.PHONY: all build bench test check signoff-primitives signoff-rssi compare-bare clean
+
+all: bench
+
+# ------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------
+# Layouts, netlists and benches
+# ------------------------------------------------------------------
+
+build: $(VENV)/done
+	$(PYTHON) -m ribbon_tally.build --out build
+
+bench: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/rssi.toml rectifier --corner tt
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q
+
+signoff-primitives: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/primitives.toml
+
+signoff-rssi: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/rssi.toml
+
+# Both configurations run even when the first fails, so CI shows both.
+check: test
+	status=0; \
+	$(MAKE) signoff-primitives || status=1; \
+	$(MAKE) signoff-rssi || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------
+# Second simulation: the rectifier bench on the bare rectifier
+# ------------------------------------------------------------------
+
+compare-bare: $(VENV)/done
+	mkdir -p build/compare
+	printf '%s\n' '* bare rectifier under the rectifier bench, tt' \
+	    '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
+	    '.temp 27' '.include $(CURDIR)/benches/bare_rectifier.spice' > build/compare/run.sp
+	tail -n +2 benches/rectifier.sp >> build/compare/run.sp
+	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > build/compare/.spiceinit
+	cd build/compare && ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m ribbon_tally.measure.rectifier --folder build/compare --cycles 360 -25 -35

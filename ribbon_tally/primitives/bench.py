@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------
+# bench.py   deck that measures each swept primitive
+# ------------------------------------------------------------------
+#
+# The MOS figure compares the drain current of the extracted test cell
+# with the kit's device drawn from the schematic, at one bias. The MIM
+# figure compares the capacitance between the plates with the kit's
+# area density times the drawn plate corrected by the kit's edge term.
+
+from ..technology import MOS_KINDS, mim_capacitance_ff
+from .sweep import mim_cases, mim_test_name, mos_cases, mos_test_name
+
+
+FREQUENCY = 1e6
+
+
+def figure_name(test_name):
+    return test_name.replace("test_", "", 1)
+
+
+def mos_lines(index, kind, w, l, fingers):
+    device = MOS_KINDS[kind]
+    cell = mos_test_name(kind, w, l, fingers)
+    name = figure_name(cell)
+    if device.polarity == "n":
+        gate, drain, source, body = "gate_n", "vdd", "0", "0"
+    else:
+        gate, drain, source, body = "gate_p", "0", "vdd", "vdd"
+    lines = [
+        f"* {name}",
+        f"Vdut{index} {drain} d{index} 0",
+        f"Xdut{index} d{index} {gate} {source} {body} {cell}",
+        f"Vref{index} {drain} r{index} 0",
+    ]
+    lines += [f"Xref{index}f{finger + 1} r{index} {gate} {source} {body} {device.model} w={w:g} l={l:g}"
+              for finger in range(fingers)]
+    measure = f"let {name}_error_pct = 100 * (i(Vdut{index}) / i(Vref{index}) - 1)"
+    return lines, [measure, f"print {name}_error_pct"]
+
+
+def mim_lines(index, w, l):
+    cell = mim_test_name(w, l)
+    name = figure_name(cell)
+    expected = mim_capacitance_ff(w, l) * 1e-15
+    lines = [
+        f"* {name}: {expected * 1e15:.4f} fF by hand",
+        f"Xcap{index} plate{index} bottom{index} {cell}",
+        f"Vplate{index} plate{index} 0 dc 0 ac 1",
+        f"Vbottom{index} bottom{index} 0 0",
+    ]
+    measure = (f"let {name}_error_pct = 100 * (abs(imag(i(Vbottom{index}))) / (2 * pi * {FREQUENCY:g})"
+               f" / {expected:.6e} - 1)")
+    return lines, [measure, f"print {name}_error_pct"]
+
+
+def deck():
+    circuit, dc, ac = [], [], []
+    for index, case in enumerate(mos_cases(), 1):
+        lines, measures = mos_lines(index, *case)
+        circuit += lines
+        dc += measures
+    for index, case in enumerate(mim_cases(), 1):
+        lines, measures = mim_lines(index, *case)
+        circuit += lines
+        ac += measures
+    head = [
+        "primitive sweep: drain current and capacitance after extraction",
+        "* Written by ribbon_tally.primitives.bench; run 'make' to write it again.",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vgn gate_n 0 {vdd/2}",
+        "Vgp gate_p 0 {vdd/2}",
+        "",
+    ]
+    control = [
+        "",
+        ".control",
+        "op",
+        *dc,
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        *ac,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(head + circuit + control) + "\n"

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------
+# mos.py   MOS finger devices, series stacks and pseudo-resistors
+# ------------------------------------------------------------------
+#
+# Gates run vertically over one diffusion. Each contact column is one
+# of: "s" (joined on the bus below the diffusion), "d" (on the bus
+# above), "g" (strapped to the gate), or "-" (no contact, which makes
+# the fingers on either side a series stack).
+
+from ..drawing import Box, cut_array
+from ..technology import ParameterError, check_range, mos_kind, nm, rule, um
+
+
+SOURCE_DRAIN   = 290
+GATE_CONTACT_X = -420
+BUS_HEIGHT     = 290
+BUS_GAP        = 180
+
+
+def size_word(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def mos_name(kind, w, l, fingers):
+    return f"{kind}_w{size_word(w)}_l{size_word(l)}_f{fingers}"
+
+
+def check_mos(kind, w, l, fingers):
+    device = mos_kind(kind)
+    what = f"{kind} finger"
+    check_range("w", w, device.min_w_nm, device.max_w_nm, what)
+    check_range("l", l, device.min_l_nm, device.max_l_nm, what)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= 64:
+        raise ParameterError(f"{kind}: fingers = {fingers!r} is outside 1 to 64")
+    return device
+
+
+def mos(library, kind, w, l, fingers=1, name=None):
+    """Equal fingers in parallel; w is the width of one finger, in um."""
+    check_mos(kind, w, l, fingers)
+    columns = "".join("sd"[column % 2] for column in range(fingers + 1))
+    return _device(library, name or mos_name(kind, w, l, fingers), kind, w, l, columns, ["d", "g", "s", "b"])
+
+
+def series(library, kind, w, l, count=2, name=None):
+    """Fingers in series on one diffusion with a common gate, as in a cascode switch."""
+    check_mos(kind, w, l, count)
+    if count < 2:
+        raise ParameterError(f"{kind} series stack: count = {count} is outside 2 to 64")
+    columns = "d" + "-" * (count - 1) + "s"
+    name = name or f"{kind}_w{size_word(w)}_l{size_word(l)}_s{count}"
+    return _device(library, name, kind, w, l, columns, ["d", "g", "s", "b"])
+
+
+def pseudo_resistor(library, kind, w, l, name=None):
+    """Two fingers in series whose gates are tied to the diffusion between them."""
+    check_mos(kind, w, l, 2)
+    name = name or f"pseudo_{kind}_w{size_word(w)}_l{size_word(l)}"
+    return _device(library, name, kind, w, l, "sgd", ["d", "s", "b"])
+
+
+def _device(library, name, kind, w, l, columns, ports):
+    if library.find(name):
+        return library.find(name)
+    device = mos_kind(kind)
+    drawing = library.new(name, ports)
+    width, length = nm(w), nm(l)
+    fingers = len(columns) - 1
+    pitch = length + SOURCE_DRAIN
+    right = fingers * length + (fingers + 1) * SOURCE_DRAIN
+
+    # diffusion and implants
+    diffusion = drawing.box("diff", Box(0, 0, right, width))
+    drawing.box(device.implant, diffusion.grown(rule("implant.enclosure")))
+    if device.threshold:
+        drawing.box(device.threshold, diffusion.grown(rule("lvtn.gate_enclosure")))
+    if device.polarity == "p":
+        drawing.box("nwell", diffusion.grown(rule("diff.nwell_enclosure")))
+
+    # gates, poly bar and gate contact
+    contact_bottom = width + max(rule("polycontact.diff_space"), rule("polycontact.pdiff_space"))
+    contact = Box(GATE_CONTACT_X, contact_bottom,
+                  GATE_CONTACT_X + rule("licon.size"), contact_bottom + rule("licon.size"))
+    bar = Box(contact.left - rule("licon.poly_end"), width + rule("poly.endcap"),
+              SOURCE_DRAIN + (fingers - 1) * pitch + length, contact.top + rule("licon.poly_end"))
+    drawing.box("poly", bar)
+    for finger in range(fingers):
+        left = SOURCE_DRAIN + finger * pitch
+        drawing.box("poly", Box(left, -rule("poly.endcap"), left + length, bar.top))
+    drawing.box("licon", contact)
+    drawing.box("npc", contact.grown(rule("npc.enclosure")))
+    drawing.box("li", contact.grown(rule("li.licon_end") + 5, 0))
+    drawing.box("mcon", contact)
+    gate_pad = drawing.box("met1", contact.grown(rule("met1.mcon_end")))
+
+    # contact columns
+    licon = rule("licon.size")
+    margin = rule("licon.diff_end")
+    contacts = cut_array(Box(0, margin, licon, max(width - margin, margin + licon)), licon, rule("licon.space"))
+    strip_bottom = min(min(box.bottom for box in contacts) - rule("li.licon_end"), 0)
+    strip_top = max(max(box.top for box in contacts) + rule("li.licon_end"), width)
+    mcons = cut_array(Box(0, margin, licon, max(width - margin, margin + licon)), rule("mcon.size"), rule("mcon.space"))
+    mcon_top = max(box.top for box in mcons)
+    mcon_bottom = min(box.bottom for box in mcons)
+    edge = rule("met1.mcon_enclosure")
+    end = rule("met1.mcon_end")
+
+    source_bus = Box(0, -rule("poly.endcap") - BUS_GAP - BUS_HEIGHT, right, -rule("poly.endcap") - BUS_GAP)
+    drain_bottom = gate_pad.top + rule("met1.space") + 20
+    drain_bus = Box(0, drain_bottom, right, drain_bottom + BUS_HEIGHT)
+    strips = {"s": [], "d": []}
+    for column, role in enumerate(columns):
+        if role == "-":
+            continue
+        left = column * pitch + (SOURCE_DRAIN - licon) // 2
+        drawing.boxes("licon", [box.moved(left, 0) for box in contacts])
+        drawing.box("li", Box(left, strip_bottom, left + licon, strip_top))
+        drawing.boxes("mcon", [box.moved(left, 0) for box in mcons])
+        if role == "s":
+            strip = Box(left - edge, source_bus.bottom, left + licon + edge, mcon_top + end)
+        elif role == "d":
+            strip = Box(left - edge, mcon_bottom - end, left + licon + edge, drain_bus.top)
+        else:
+            strip = Box(left - edge, mcon_bottom - end, left + licon + edge, gate_pad.top)
+            drawing.box("met1", Box(gate_pad.left, gate_pad.bottom, strip.right, gate_pad.top))
+        drawing.box("met1", strip)
+        if role in strips:
+            strips[role].append(strip)
+
+    # buses
+    for role, bus in (("s", source_bus), ("d", drain_bus)):
+        joined = Box(strips[role][0].left, bus.bottom, strips[role][-1].right, bus.top)
+        drawing.box("met1", joined)
+        drawing.terminal(role, "met1", joined)
+    if "g" not in columns:
+        drawing.terminal("g", "met1", gate_pad)
+    drawing.terminal("diffusion", "diff", diffusion)
+
+    # subcircuit
+    nodes = []
+    for column, role in enumerate(columns):
+        nodes.append(f"n{column}" if role == "-" else role)
+    for finger in range(fingers):
+        first, second = nodes[finger], nodes[finger + 1]
+        if second == "d" or first == "s":
+            first, second = second, first
+        drawing.subcircuit.add(f"XM{finger + 1}", [first, "g", second, "b"],
+                               device.model, w=um(width), l=um(length))
+    return drawing.finish()

@@ -1,0 +1,264 @@
+# ------------------------------------------------------------------
+# technology.py   SKY130 layers, devices and drawing rules
+# ------------------------------------------------------------------
+#
+# Layer numbers are those of the SkyWater SKY130 PDK documentation,
+# section "GDS layers information". Rule values are those that the
+# kit's KLayout rule deck and its Magic technology for sky130A check,
+# named after the SkyWater SKY130 PDK documentation, section "Periphery
+# rules". Where Magic checks a derived value the rule names are joined
+# with a plus sign. Lengths are in nanometres on the 5 nm grid (x.1b).
+
+from dataclasses import dataclass
+
+DBU_UM = 0.001
+GRID = 5
+
+
+# ------------------------------------------------------------------
+# GDS layers
+# ------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+    "capm":    (89, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "lvtn":    (125, 44),
+    "areaid_substrate": (81, 53),
+}
+
+LABELS = {
+    "li":   (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+
+PINS = {
+    "li":   (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+    "met5": (72, 16),
+}
+
+
+# ------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------
+
+RULES = {
+    # diffusion and tap
+    "diff.width":            150,   # difftap.1
+    "diff.space":            270,   # difftap.3
+    "diff.nwell_enclosure":  180,   # difftap.8
+    "ndiff.nwell_space":     340,   # difftap.9
+    "ntap.nwell_enclosure":  180,   # difftap.10
+    "ptap.nwell_space":      130,   # difftap.11
+    "tap.licon_enclosure":   120,   # licon.7
+    "tap.area":            70110,   # nsd.10b, psd.10b, in nm^2 x 1000
+    "nwell.width":           840,   # nwell.1
+    "nwell.space":          1270,   # nwell.2a
+
+    # poly and gate
+    "poly.width":            150,   # poly.1a
+    "poly.space":            210,   # poly.2
+    "poly.diff_space":        75,   # poly.4
+    "poly.endcap":           130,   # poly.8
+    "diff.gate_extension":   250,   # poly.7
+
+    # local contact
+    "licon.size":            170,   # licon.1
+    "licon.space":           170,   # licon.2
+    "licon.diff_enclosure":   40,   # licon.5a
+    "licon.diff_end":         60,   # licon.5c
+    "licon.gate_space":       55,   # licon.11
+    "licon.poly_enclosure":   50,   # licon.8
+    "licon.poly_end":         80,   # licon.8a
+    "polycontact.diff_space": 190,  # licon.14
+    "polycontact.pdiff_space": 235, # licon.9 + psdm.5a
+    "npc.enclosure":         100,   # licon.6 as drawn by Magic
+    "npc.width":             270,   # npc.1
+
+    # implants and threshold adjust
+    "implant.width":         380,   # nsdm.2, psdm.2
+    "implant.space":         380,   # nsdm.1, psdm.1
+    "implant.enclosure":     125,   # nsd.5a, psd.5a
+    "lvtn.width":            380,   # lvtn.1a
+    "lvtn.gate_enclosure":   180,   # lvtn.4b
+    "lvtn.fet_space":        360,   # lvtn.3a
+
+    # local interconnect
+    "li.width":              170,   # li.1
+    "li.space":              170,   # li.3
+    "li.licon_end":           80,   # li.5
+    "li.area":             56100,   # li.6, in nm^2 x 1000
+
+    # metal 1 and its contact
+    "mcon.size":             170,   # ct.1
+    "mcon.space":            190,   # ct.2
+    "met1.width":            140,   # m1.1
+    "met1.space":            140,   # m1.2
+    "met1.mcon_enclosure":    30,   # m1.4
+    "met1.mcon_end":          60,   # m1.5
+    "met1.area":           83000,   # m1.6
+
+    # via and metal 2
+    "via.size":              150,   # via.1a
+    "via.space":             170,   # via.2
+    "met1.via_enclosure":     55,   # via.4a
+    "met1.via_end":           85,   # via.5a
+    "met2.width":            140,   # m2.1
+    "met2.space":            140,   # m2.2
+    "met2.via_enclosure":     55,   # m2.4
+    "met2.via_end":           85,   # m2.5
+    "met2.area":           67600,   # m2.6
+
+    # via2 and metal 3
+    "via2.size":             200,   # via2.1a
+    "via2.space":            200,   # via2.2
+    "met2.via2_enclosure":    40,   # via2.4
+    "met2.via2_end":          85,   # via2.5
+    "met3.via2_enclosure":    65,   # m3.4
+    "met3.width":            300,   # m3.1
+    "met3.space":            300,   # m3.2
+    "met3.area":          240000,   # m3.6
+
+    # via3 and metal 4
+    "via3.size":             200,   # via3.1
+    "via3.space":            200,   # via3.2
+    "met3.via3_enclosure":    60,   # via3.4
+    "met3.via3_end":          90,   # via3.5
+    "met4.via3_enclosure":    65,   # m4.3
+    "met4.width":            300,   # m4.1
+    "met4.space":            300,   # m4.2
+    "met4.area":          240000,   # m4.4a
+
+    # via4 and metal 5
+    "via4.size":             800,   # via4.1
+    "via4.space":            800,   # via4.2
+    "met4.via4_enclosure":   190,   # via4.4
+    "met5.via4_enclosure":   310,   # m5.3
+    "met5.width":           1600,   # m5.1
+    "met5.space":           1600,   # m5.2
+
+    # MIM capacitor
+    "capm.width":           1000,   # capm.1
+    "capm.space":            840,   # capm.2a
+    "capm.plate_space":     1200,   # capm.2b
+    "capm.met3_enclosure":   140,   # capm.3
+    "capm.via3_enclosure":   140,   # capm.4
+    "capm.via3_space":       140,   # capm.5
+    "capm.via2_space":       140,   # capm.8 - via2.4
+    "capm.met3_space":      1340,   # capm.11 as checked by Magic
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def snap(value_nm):
+    """Round a length in nanometres to the manufacturing grid."""
+    return int(round(value_nm / GRID)) * GRID
+
+
+def nm(value_um):
+    return snap(value_um * 1000)
+
+
+def um(value_nm):
+    return round(value_nm * DBU_UM, 3)
+
+
+# ------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class MosKind:
+    name:      str
+    model:     str
+    polarity:  str
+    min_w_nm:  int
+    max_w_nm:  int
+    min_l_nm:  int
+    max_l_nm:  int
+    implant:   str
+    threshold: str = ""
+
+
+# Finger sizes are those the kit's models are binned for; ngspice finds
+# no model outside them.
+MOS_KINDS = {
+    "nfet_01v8": MosKind(
+        "nfet_01v8", "sky130_fd_pr__nfet_01v8", "n",
+        420, 100000, 150, 20000, "nsdm"),
+    "nfet_01v8_lvt": MosKind(
+        "nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n",
+        420, 100000, 150, 20000, "nsdm", "lvtn"),
+    "pfet_01v8": MosKind(
+        "pfet_01v8", "sky130_fd_pr__pfet_01v8", "p",
+        420, 100000, 150, 20000, "psdm"),
+}
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MIN_NM = 1000
+MIM_MAX_NM = 30000
+
+# Capacitance of cap_mim_m3_1 in the kit's model: an area density and
+# a width correction added to each side (SkyWater SKY130 PDK
+# documentation, section "MiM capacitor", nominal corner).
+MIM_FF_PER_UM2 = 2.0
+MIM_DW_UM = 0.15
+
+
+def mim_capacitance_ff(w_um, l_um):
+    return MIM_FF_PER_UM2 * (w_um + MIM_DW_UM) * (l_um + MIM_DW_UM)
+
+
+class ParameterError(ValueError):
+    """A primitive was asked for a size or a device the kit does not offer."""
+
+
+def mos_kind(name):
+    if name not in MOS_KINDS:
+        raise ParameterError(
+            f"device {name!r} is not one of {', '.join(sorted(MOS_KINDS))}")
+    return MOS_KINDS[name]
+
+
+def check_range(parameter, value_um, low_nm, high_nm, what):
+    """The size in nanometres, once it is known to be legal."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise ParameterError(f"{what}: {parameter} = {value_um!r} is not a number of um")
+    exact = value_um * 1000
+    if not low_nm <= exact <= high_nm:
+        raise ParameterError(
+            f"{what}: {parameter} = {value_um:g} um is outside "
+            f"{um(low_nm):g} um to {um(high_nm):g} um")
+    if abs(exact - snap(exact)) > 1e-6:
+        raise ParameterError(
+            f"{what}: {parameter} = {value_um:g} um is off the "
+            f"{GRID} nm grid")
+    return snap(exact)

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------
+# layout_devices.py   devices read back from a drawn cell
+# ------------------------------------------------------------------
+
+from collections import Counter
+
+import klayout.db as kdb
+
+from ribbon_tally.technology import LAYERS, MIM_MODEL
+
+
+def _region(cell, layout, name):
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def drawn_devices(part):
+    """A count of (model, w, l) over the gates and MIM plates of a cell, in um."""
+    layout, cell = part.cell.layout(), part.cell
+    diffusion = _region(cell, layout, "diff")
+    poly = _region(cell, layout, "poly")
+    found = Counter()
+    for gate in (diffusion & poly).merged().each():
+        box = gate.bbox()
+        if gate.num_points() != 4:
+            raise ValueError(f"{part.name}: a gate at {box} is not a rectangle")
+        probe = kdb.Region(box)
+        if not (_region(cell, layout, "psdm") & probe).is_empty():
+            model = "sky130_fd_pr__pfet_01v8"
+        elif not (_region(cell, layout, "lvtn") & probe).is_empty():
+            model = "sky130_fd_pr__nfet_01v8_lvt"
+        else:
+            model = "sky130_fd_pr__nfet_01v8"
+        found[(model, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
+    for plate in _region(cell, layout, "capm").merged().each():
+        box = plate.bbox()
+        found[(MIM_MODEL, round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))] += 1
+    return found
+
+
+def netlist_devices(part):
+    found = Counter()
+    for _, model, parameters in part.subcircuit.devices():
+        found[(model, parameters["w"], parameters["l"])] += 1
+    return found

@@ -1,0 +1,42 @@
+# ribbon-tally
+
+ribbon-tally is a Python library of SKY130 layout primitives and the analog blocks built from them. Every primitive is drawn with klayout.db and writes the SPICE subcircuit that describes it from the same call, so a layout and its schematic cannot drift apart.
+
+The first block, `rssi`, is a nanowatt RF-power-to-digital signal-strength detector. A threshold-compensated ten-stage Dickson rectifier charges while an RF burst is present, an AC-coupled comparator discharges it at every trip, and the number of toggles in a 1 ms burst grows so that its logarithm is linear in dBm. This release holds the layout primitives, the rectifier stage and the ten-stage rectifier, signed off for DRC, LVS and extraction, and the rectifier bench. The comparator, the bias and the top cell come in later parts, and `signoff/pending` lists every row and part not built yet.
+
+## 1. Set-up
+
+The machine needs the SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, GNU make, Python 3.11 and the sign-off command `signoff`, which judges DRC, LVS, extraction and every specification row. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands set up and check a fresh clone.
+
+    make          # builds every layout and netlist into build/ and runs the rectifier bench at tt
+    make check    # unit tests, then signoff run on signoff/primitives.toml and signoff/rssi.toml
+
+The first `make` creates a virtual environment in `.venv` and installs the package with its test dependencies. CI runs `.ci/run`, which installs what is missing, prints the pending list and runs `make check`.
+
+## 2. Repository
+
+The folders of the repository are listed below.
+
+| path | contents |
+|---|---|
+| `ribbon_tally/primitives/` | MOS devices, series stacks, pseudo-resistors, MIM capacitor, guard rings, the rectifier stage and the primitive sweep |
+| `ribbon_tally/blocks/` | the ten-stage rectifier |
+| `ribbon_tally/measure/` | measurements that the benches' post scripts run |
+| `ribbon_tally/technology.py` | layer numbers, rule values and device ranges |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review and bench reports |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+
+## 3. Targets
+
+The Makefile targets are listed below.
+
+| target | action |
+|---|---|
+| `make` | build, then `signoff sim` of the rectifier bench at tt |
+| `make build` | write `build/gds/CELL.gds`, `build/spice/CELL.spice` and the generated primitive deck |
+| `make test` | unit tests |
+| `make check` | unit tests and both sign-off runs |
