@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from .technology import GRID, LABELS, LAYERS, PINS, rule, snap, um
+from .technology import GRID, LABELS, LAYERS, PINS, rule, snap
 
 
 # ------------------------------------------------------------------
@@ -329,11 +329,8 @@ def stack_area(bottom, top, cuts_x=1, cuts_y=1):
         margin = via_margin(cut)
         width = max(width, cuts_x * size + (cuts_x - 1) * space + 2 * margin)
         height = max(height, cuts_y * size + (cuts_y - 1) * space + 2 * margin)
-    return snap(width + GRID - 1 if width % GRID else width), snap(height)
+    return width, height
 
-
-def describe(box):
-    return f"({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, {um(box.top)})"
 
 
 def pad(drawing, x, y, bottom, top, width=None, height=None):
