@@ -241,9 +241,9 @@ The findings and their state are listed below.
 3. Cases of the second review
 =============================
 
-The four cases are judged below by hand estimates made for this record. None
-of them is a simulation. Each estimate states its assumptions, so that the
-bench of the part concerned can replace it.
+The four cases are judged below by closed-form estimates made for this
+record. None of them is a simulation. Each estimate states its assumptions,
+so that the bench of the part concerned can replace it.
 
 3.1 Rectifier charging at low power
 -----------------------------------

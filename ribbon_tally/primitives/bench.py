@@ -43,7 +43,7 @@ def mim_lines(index, w, l):
     name = figure_name(cell)
     expected = mim_capacitance_ff(w, l) * 1e-15
     lines = [
-        f"* {name}: {expected * 1e15:.4f} fF by hand",
+        f"* {name}: {expected * 1e15:.4f} fF from the kit's density",
         f"Xcap{index} plate{index} bottom{index} {cell}",
         f"Vplate{index} plate{index} 0 dc 0 ac 1",
         f"Vbottom{index} bottom{index} 0 0",
