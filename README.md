@@ -40,3 +40,4 @@ The Makefile targets are listed below.
 | `make build` | write `build/gds/CELL.gds`, `build/spice/CELL.spice` and the generated primitive deck |
 | `make test` | unit tests |
 | `make check` | unit tests and both sign-off runs |
+| `make compare-bare` | the rectifier bench on the bare rectifier of the starting measurements, as a second simulation |
