@@ -332,7 +332,6 @@ def stack_area(bottom, top, cuts_x=1, cuts_y=1):
     return width, height
 
 
-
 def pad(drawing, x, y, bottom, top, width=None, height=None):
     """A via stack centred on a point, at least as large as its vias need."""
     need_width, need_height = stack_area(bottom, top)

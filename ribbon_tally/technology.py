@@ -191,6 +191,11 @@ def um(value_nm):
     return round(value_nm * DBU_UM, 3)
 
 
+def size_word(value_um):
+    """A size as it appears in a cell name: 0.42 becomes 0p42."""
+    return f"{value_um:g}".replace(".", "p")
+
+
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------

@@ -4,7 +4,7 @@
 
 from ..drawing import Box, cut_array
 from ..technology import (MIM_MAX_NM, MIM_MIN_NM, MIM_MODEL, check_range, nm,
-                          rule, um)
+                          rule, size_word, um)
 
 
 # The bottom plate reaches this far past the top plate on the right,
@@ -13,9 +13,7 @@ TAB = 700
 
 
 def mim_name(w, l):
-    def word(value):
-        return f"{value:g}".replace(".", "p")
-    return f"mim_w{word(w)}_l{word(l)}"
+    return f"mim_w{size_word(w)}_l{size_word(l)}"
 
 
 def check_mim(w, l):

@@ -8,17 +8,13 @@
 # the fingers on either side a series stack).
 
 from ..drawing import Box, cut_array
-from ..technology import ParameterError, check_range, mos_kind, nm, rule, um
+from ..technology import ParameterError, check_range, mos_kind, nm, rule, size_word, um
 
 
 SOURCE_DRAIN   = 290
 GATE_CONTACT_X = -420
 BUS_HEIGHT     = 290
 BUS_GAP        = 180
-
-
-def size_word(value):
-    return f"{value:g}".replace(".", "p")
 
 
 def mos_name(kind, w, l, fingers):

@@ -62,9 +62,9 @@ def _stub(drawing, terminal, x, to_y, low="met1"):
     vertical(drawing, "met2", x, y, to_y, STUB_WIDTH)
 
 
-def _drop(drawing, x, y, layer="met3"):
+def _drop(drawing, x, y):
     """A via from a metal 2 stub or track up to a metal 3 line."""
-    pad(drawing, x, y, "met2", layer)
+    pad(drawing, x, y, "met2", "met3")
 
 
 def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
