@@ -7,7 +7,7 @@ VENV        ?= .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 
-.PHONY: all build bench test check signoff-primitives signoff-rssi compare-bare clean
+.PHONY: all build bench test check signoff-primitives signoff-rssi compare-bare model model-kit model-coupling clean
 
 all: bench
 
@@ -17,7 +17,7 @@ all: bench
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,model]'
 	touch $@
 
 # ------------------------------------------------------------------
@@ -66,3 +66,23 @@ compare-bare: $(VENV)/done
 	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > build/compare/.spiceinit
 	cd build/compare && ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) -m ribbon_tally.measure.rectifier --folder build/compare --cycles 360 -25 -35
+
+# ------------------------------------------------------------------
+# Rectifier and timing model
+# ------------------------------------------------------------------
+
+MODEL_COUPLING := ribbon_tally/model/coupling_extracted.txt
+
+model: $(VENV)/done
+	mkdir -p build/model
+	$(PYTHON) -m ribbon_tally.model.compare --extracted $(MODEL_COUPLING) | tee build/model/compare.txt
+	$(PYTHON) -m ribbon_tally.model.study --extracted $(MODEL_COUPLING)
+
+# Fits the device law to the kit and measures the schematic's coupling (about 6 minutes).
+model-kit: build
+	$(PYTHON) -m ribbon_tally.model.characterise
+
+# Records the coupling of the extracted rectifier from its small-signal bench.
+model-coupling: build
+	printf '%s\n' '# Recorded by make model-coupling from signoff sim signoff/rssi.toml rectifier_coupling --corner tt' > $(MODEL_COUPLING)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/rssi.toml rectifier_coupling --corner tt >> $(MODEL_COUPLING)

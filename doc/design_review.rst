@@ -56,8 +56,9 @@ The findings and their state are listed below.
        -25 dBm, where the model error is about 0.24 dB. The model places it
        at -40, 27 and 85 °C with dead time and the integer count included.
        The rule that the window starts at or above -25 dBm is dropped.
-     - The window study of the sizing model at three temperatures, and the
-       conformance bench. Neither is built yet.
+     - The window study of the model (Rectifier and timing model, section 6)
+       puts the window at -30 dBm to -10 dBm, 0.77 dB at its worst
+       condition. The conformance bench is not built yet.
    * - 2
      - Slow edges cap the count
      - An edge driven by 1.5 nA into 5 fF over 0.9 V takes 3 µs at tt and
@@ -68,8 +69,10 @@ The findings and their state are listed below.
      - The output stage and the ``dchg`` one-shot draw boosted bias only
        while a trip is in progress. The model budgets the dead time together
        with the window.
-     - The dead time from the comparator bench at three corners. It comes
-       with the comparator bench, not built yet.
+     - The model asks for 100 ns at tt, longest at slow and cold corners
+       and within ±30 % (Rectifier and timing model, section 7). The dead
+       time from the comparator bench at three corners comes with the
+       comparator bench, not built yet.
    * - 3
      - A continuous count flatters the part
      - At α = ln(10)/10 per dB, the step from N = 1 to N = 2 spans 3 dB,
@@ -78,8 +81,9 @@ The findings and their state are listed below.
      - The row is judged on the integer count
        1 + floor((1 ms − t1)/t_toggle), and the window sits where N ≥ 8 at
        the slowest corner.
-     - The conformance bench, and a unit test of the count at a step
-       boundary. Both come with the conformance bench, not built yet.
+     - The model counts whole toggles, and a unit test checks the count on a
+       step boundary and on either side of it. The conformance bench is not
+       built yet.
    * - 4
      - A high-pass trim tilts the line
      - With τ ≥ 10 t_charge, moving the high-pass corner shifts ln N by at
@@ -90,9 +94,9 @@ The findings and their state are listed below.
      - t[4:0] sets the DC level at which the feedback loop holds the first
        stage, which scales V_trip evenly. The bench searches the code at
        each corner and fails when the search ends on an end code.
-     - A trim-code sweep at three corners, the code search of the
-       conformance bench, and a unit test of the end-code failure. They come
-       with the comparator and conformance benches, not built yet.
+     - The model's trim search fails on an end code, with a unit test. The
+       trim-code sweep and the search of the conformance bench come with the
+       comparator and conformance benches, not built yet.
    * - 5
      - The coupling time constant spreads over corners
      - From tt to ff_hot the pseudo-resistance falls 100 to 160 times, so
@@ -102,9 +106,9 @@ The findings and their state are listed below.
      - The pseudo-resistors take their bias from the reference, so τ tracks.
        The composition solves S·τ·(1 − e^(−t/τ)) = V_trip with τ measured
        per corner, and reports no trip when S·τ < V_trip.
-     - τ from the comparator bench at three corners, and a unit test with
-       S·τ just under V_trip. They come with the comparator bench, not built
-       yet.
+     - The model's unit test with S·τ just under and just over V_trip. τ
+       from the comparator bench at three corners comes with the comparator
+       bench, not built yet.
    * - 6
      - The standby budget is open at ff_hot
      - K = 8 with 7 MΩ gives 10.8 nA a branch instead of 2 nA. Bias currents

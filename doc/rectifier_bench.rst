@@ -109,14 +109,17 @@ circuit, because its 100 fF gate capacitors let each gate follow its anode
 only in part. The extracted rectifier gives 45 % less than the schematic.
 Removing the extracted wiring capacitors restores 883 V/s, while removing
 the junction areas of the devices or the wire resistance changes little
-(535 V/s and 513 V/s). In weak inversion the rectified current of a
-compensated device goes as (k/n − 1/2), where k is the fraction of the
-anode swing that reaches the gate and n the slope factor, so at n = 1.3 a
-fall of k from 1 to 0.87 costs about 40 %. The gate nodes carry 13.5 fF
-(gs) and 15.2 fF (gd) of wiring in the extracted stage, most of it from the
-long metal 2 tracks to the gate capacitors. Shorter gate routes and larger
-gate capacitors are the levers for the sizing study. These diagnostic runs
-used edited copies of the extracted netlist and are not in the repository.
+(535 V/s and 513 V/s). The gate nodes carry 13.5 fF (gs) and 15.2 fF (gd)
+of wiring in the extracted stage, most of it from the long metal 2 tracks
+to the gate capacitors. In the stage the rectified current goes as
+a²·(k2 − k1), where k2 is the share of the pump swing on the gate of M2 and
+k1 the share that reaches the gate of M1 (Rectifier and timing model,
+section 2). The small-signal coupling of the extracted stage (k2 = 0.908,
+k1 = 0.070, and a pump swing of 0.870 of the EMF against 0.977) predicts a
+loss of 37 %, against the 45 % measured (Rectifier and timing model,
+section 5). Shorter gate routes and gate capacitors against their devices
+are the levers. The diagnostic runs used edited copies of the extracted
+netlist and are not in the repository.
 
 5. Cost
 =======

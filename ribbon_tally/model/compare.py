@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------
+# compare.py   model slope against the rectifier bench
+# ------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..measure.rectifier import PERIOD, settled_slope
+from . import equations
+from .ladder import Ladder, ModelError, checked_coupling, emf_amplitude, load_kit
+
+BENCH_BIAS = 0.25
+BENCH_CYCLES = 360
+POWERS = (-25, -35)
+
+# Rectifier bench figures (S in V/s at -25 and -35 dBm) from the runs that
+# the rectifier bench report names in its section 3.
+BENCH = {
+    "schematic": {"law": "tt", "slopes": (926.8, 83.67),
+                  "run": "signoff sim signoff/rssi.toml rectifier --schematic --corner tt"},
+    "extracted": {"law": "tt", "slopes": (507.8, 47.14),
+                  "run": "signoff run signoff/rssi.toml -j 2"},
+    "schematic, ss_cold": {"law": "ss_cold", "slopes": (4.79, 0.403),
+                           "run": "signoff sim signoff/rssi.toml rectifier --schematic --corner ss_cold"},
+}
+
+COUPLING_FIGURES = {
+    "pump_share":      ("pump1_share_pct", "pump10_share_pct"),
+    "gate_share":      ("gate1_share_pct", "gate10_share_pct"),
+    "gate_leak_share": ("leak1_share_pct", "leak10_share_pct"),
+}
+
+
+@dataclass
+class Row:
+    case:        str
+    bench:       tuple
+    model:       tuple
+    model_decay: float
+
+    @property
+    def differences_pct(self):
+        return tuple(100 * (model / bench - 1) for model, bench in zip(self.model, self.bench))
+
+    @staticmethod
+    def slope_per_db(slopes):
+        return math.log(slopes[0] / slopes[1]) / (POWERS[0] - POWERS[1])
+
+
+def read_coupling(path):
+    """Coupling of the extracted rectifier from the printed summary of a rectifier_coupling run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for name, value in re.findall(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?\d+)?)", text):
+        figures[name] = float(value)
+    needed = [name for pair in COUPLING_FIGURES.values() for name in pair] + ["output_ff", "pump_ff"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ModelError(f"{path} gives no {', '.join(missing)}")
+    values = {key: (figures[first] + figures[second]) / 200 for key, (first, second) in COUPLING_FIGURES.items()}
+    values.update(output_farad=figures["output_ff"] * 1e-15, pump_farad=figures["pump_ff"] * 1e-15)
+    return checked_coupling(values, str(path))
+
+
+def model_slope(law, coupling, power):
+    """Initial slope of the model's output, fitted as the rectifier bench fits its own run."""
+    ladder = Ladder(law, coupling, BENCH_BIAS)
+    amplitude = emf_amplitude(power) * coupling.pump_share
+    curve = ladder.charge(amplitude, 1.0, BENCH_CYCLES * PERIOD)
+    midpoints = (np.arange(BENCH_CYCLES) + 0.5) * PERIOD
+    return settled_slope(list(curve.dense(midpoints)[-1]))
+
+
+def rows(kit, extracted):
+    found = []
+    for case, entry in BENCH.items():
+        coupling = extracted if case == "extracted" else kit.coupling
+        if coupling is None:
+            continue
+        fitted = [model_slope(kit.laws[entry["law"]], coupling, power) for power in POWERS]
+        found.append(Row(case, entry["slopes"], tuple(slope for slope, _ in fitted), fitted[0][1]))
+    return found
+
+
+def report(kit, extracted):
+    lines = ["Model against the rectifier bench, V_b = 0.25 V, initial slope S in V/s",
+             "",
+             f"{'case':<20} {'bench -25':>10} {'model -25':>10} {'diff %':>7} {'bench -35':>10} "
+             f"{'model -35':>10} {'diff %':>7} {'bench /dB':>10} {'model /dB':>10}"]
+    for row in rows(kit, extracted):
+        first, second = row.differences_pct
+        lines.append(f"{row.case:<20} {row.bench[0]:>10.4g} {row.model[0]:>10.4g} {first:>7.1f} "
+                     f"{row.bench[1]:>10.4g} {row.model[1]:>10.4g} {second:>7.1f} "
+                     f"{Row.slope_per_db(row.bench):>10.4f} {Row.slope_per_db(row.model):>10.4f}")
+    law = kit.laws["tt"]
+    amplitude = emf_amplitude(-30) * kit.coupling.pump_share
+    local = equations.local_slope_per_db(amplitude, law.slope_factor, law.thermal_voltage,
+                                         gate_share=kit.coupling.gate_share)
+    lines += ["",
+              f"paper's square-wave slope A, ln(10)/20   {math.log(10) / 20:.4f} per dB",
+              f"sinusoid, small-signal limit ln(10)/10   {math.log(10) / 10:.4f} per dB",
+              f"sinusoid, one device at -30 dBm, tt      {local:.4f} per dB"]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="compare the model's rectifier slope with the rectifier bench")
+    parser.add_argument("--extracted", type=Path, help="printed output of a rectifier_coupling run on the extracted netlist")
+    arguments = parser.parse_args(argv)
+    try:
+        kit = load_kit()
+        extracted = read_coupling(arguments.extracted) if arguments.extracted else None
+        print(report(kit, extracted))
+    except ModelError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
