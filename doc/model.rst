@@ -98,7 +98,7 @@ The fit is then checked where it matters. Sixteen copies of the kit device,
 each offset by the RF swing at one phase, give the kit's own cycle average
 of a doubler stage (M2's gate at 0.95 of the swing, M1's at 0.03) with its
 pump DC solved by the operating point. Over pump swings from 2 mV to 181 mV
-the kit's stage current lies within 0.95 to 1.07 of the law's at every
+the kit's stage current lies within 0.94 to 1.07 of the law's at every
 condition. Above that the law overstates the kit, most on the cold
 conditions, where the kit gives 0.74 of the law at 256 mV and 0.14 at
 400 mV. The model multiplies the law by this ratio, interpolated
@@ -134,6 +134,12 @@ on the extracted netlist. The coupling is listed below (tt, 27 °C).
    * - pump node capacitance
      - 204.6 fF
      - 240.5 fF
+
+The sign-off run of ``signoff/rssi.toml`` prints the first stage's k2 at
+every corner as the stretch row ``rectifier_gate_share``, which asks for
+95 % and gates nothing until the stage's gate coupling is redrawn.
+``signoff sim signoff/rssi.toml rectifier_coupling --corner C`` gives
+90.8 % at tt, 91.6 % at ss_cold and 89.7 % at ff_hot.
 
 As a hand check, the pump share equals the coupling MIM over the pump
 node's capacitance, 200 fF / 204.6 fF = 0.978 on the schematic against 0.977
