@@ -78,7 +78,7 @@ model: $(VENV)/done
 	$(PYTHON) -m ribbon_tally.model.compare --extracted $(MODEL_COUPLING) | tee build/model/compare.txt
 	$(PYTHON) -m ribbon_tally.model.study --extracted $(MODEL_COUPLING)
 
-# Fits the device law to the kit and measures the schematic's coupling (about 6 minutes).
+# Fits the device law to the kit and measures the schematic's coupling (about 9 minutes).
 model-kit: build
 	$(PYTHON) -m ribbon_tally.model.characterise
 

@@ -33,7 +33,7 @@ layers, each in ``ribbon_tally/model/``.
 from the committed device law. It writes ``build/model/compare.txt`` and
 ``build/model/window.txt``, and regenerates the tables of section 6. It
 takes about ten minutes on two cores. ``make model-kit`` refits the device
-law (about six minutes), and ``make model-coupling`` records the coupling of
+law (about nine minutes), and ``make model-coupling`` records the coupling of
 the extracted rectifier from the ``rectifier_coupling`` bench. Every figure
 below comes from one of these three runs.
 

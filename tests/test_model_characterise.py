@@ -7,9 +7,11 @@ import math
 import numpy as np
 import pytest
 
+from ribbon_tally.blocks.rectifier import rectifier
+from ribbon_tally.drawing import Library
 from ribbon_tally.model import characterise
 from ribbon_tally.model.characterise import CharacteriseError, Condition
-from ribbon_tally.model.ladder import load_kit
+from ribbon_tally.model.ladder import Coupling, load_kit
 
 TYPICAL = Condition("tt", "tt", 27, "tt")
 PARAMETERS = (-27.0, 24.8, 30.7, 1.4)
@@ -58,8 +60,7 @@ def test_written_table_reads_back(tmp_path):
     offsets = [(0.0005, 0.064, 1e-10, 1e-10)]
     gates = [0.15 + 0.025 * index for index in range(len(characterise.REPLICA_CURRENTS))]
     results = {TYPICAL: (PARAMETERS, 0.25, 0.02, 0.1, rows, offsets, gates)}
-    shares = {"pin_share": 1.0, "pump_share": 0.97, "gate_share": 0.98, "gate_leak_share": 0.01,
-              "output_farad": 2e-13, "pump_farad": 2e-13}
+    shares = Coupling(pump_share=0.97, gate_share=0.98, gate_leak_share=0.01, output_farad=2e-13, pump_farad=2e-13)
     path = tmp_path / "kit_law.toml"
     path.write_text(characterise.format_table(results, shares, {"ohm_tt_27": 7.4e5}))
     kit = load_kit(path)
@@ -77,3 +78,12 @@ def test_kit_average_agrees_with_the_committed_table(tmp_path):
     parameters = (law.offset, law.gate_factor, law.source_factor, law.drain_factor)
     _, modelled = characterise.law_stage(parameters, law.reference_gate, amplitude)
     assert current / modelled == pytest.approx(law.correction[index], rel=0.005)
+
+
+def test_schematic_coupling_from_the_bench_deck(tmp_path):
+    netlist = tmp_path / "rectifier.spice"
+    netlist.write_text(rectifier(Library()).subcircuit.netlist())
+    found = characterise.coupling(tmp_path, netlist)
+    committed = load_kit().coupling
+    assert found.gate_share == pytest.approx(committed.gate_share, rel=1e-4)
+    assert found.output_farad == pytest.approx(committed.output_farad, rel=1e-4)

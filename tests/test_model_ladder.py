@@ -38,23 +38,15 @@ def test_averaged_law_matches_the_bessel_form(kit):
     assert found == pytest.approx(expected, rel=1e-9)
 
 
-def stage_at_zero(law, coupling, amplitude):
-    ladder = Ladder(law, coupling, law.reference_gate, stages=1)
-    pump = brentq(lambda value: law.averaged(law.reference_gate, value, 0.0, coupling.gate_leak_share * amplitude,
-                                             amplitude, 0.0)
-                  - law.averaged(law.reference_gate + coupling.gate_share * value, 0.0, value,
-                                 coupling.gate_share * amplitude, 0.0, amplitude), -0.1, 0.1, xtol=1e-15)
-    return ladder, pump
-
-
 def test_stage_current_matches_the_second_order_form(kit):
     law, coupling = kit.laws["tt"], Coupling(0.97, 1.0, 0.05, 200e-15, 200e-15)
     amplitude = 0.004
-    ladder, pump = stage_at_zero(law, coupling, amplitude)
-    current = law.averaged(law.reference_gate + pump, 0.0, pump, amplitude, 0.0, amplitude)
+    ladder = Ladder(law, coupling, law.reference_gate, stages=1)
+    pump = brentq(lambda value: ladder.first(0.0, value, amplitude) - ladder.second(value, 0.0, amplitude),
+                  -0.1, 0.1, xtol=1e-15)
     expected = equations.stage_current(amplitude, 0.05, 1.0, specific_current=math.exp(law.offset),
                                        gate_bias=law.reference_gate, **textbook(law))
-    assert current == pytest.approx(expected, rel=0.02)
+    assert ladder.second(pump, 0.0, amplitude) == pytest.approx(expected, rel=0.02)
 
 
 def test_stage_open_circuit_matches_the_second_order_form(kit):

@@ -14,11 +14,12 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
-from scipy.special import i0
 
-ROOT             = Path(__file__).resolve().parents[2]
-OUTPUT           = Path(__file__).with_name("kit_law.toml")
-BOLTZMANN_OVER_Q = 8.617333262e-5
+from .ladder import BOLTZMANN_OVER_Q, COUPLING_FIGURES, Coupling, DeviceLaw, ModelError, coupling_from_figures
+
+ROOT           = Path(__file__).resolve().parents[2]
+OUTPUT         = Path(__file__).with_name("kit_law.toml")
+COUPLING_BENCH = ROOT / "benches/rectifier_coupling.sp"
 
 DEVICE   = "sky130_fd_pr__nfet_01v8_lvt"
 WIDTH    = 4.0
@@ -144,11 +145,16 @@ def measure_grid(condition, folder):
     return pairs, table[:, 0], -table[:, 1:]
 
 
-def law(parameters, gate, source, drain):
+def device(parameters):
+    """The fitted law alone, with no kit table behind it."""
     offset, gate_factor, source_factor, drain_factor = parameters
-    forward = np.exp(offset + gate_factor * gate - source_factor * source + drain_factor * drain)
-    reverse = np.exp(offset + gate_factor * gate - source_factor * drain + drain_factor * source)
-    return forward - reverse
+    return DeviceLaw(name="fit", process="tt", temp=27.0, offset=offset, gate_factor=gate_factor,
+                     source_factor=source_factor, drain_factor=drain_factor, reference_gate=0.0,
+                     amplitude=(), correction=())
+
+
+def law(parameters, gate, source, drain):
+    return device(parameters).averaged(gate, source, drain, 0.0, 0.0, 0.0)
 
 
 def fit_law(condition, pairs, gate, current):
@@ -213,16 +219,8 @@ def kit_stage(condition, folder, bias, amplitude, output=0.0):
 
 
 def law_stage(parameters, bias, amplitude, output=0.0):
-    offset, gate_factor, source_factor, drain_factor = parameters
     low, high = CHECK_SHARES
-
-    def averaged(gate, source, drain, gate_swing, source_swing, drain_swing):
-        base = offset + gate_factor * gate
-        forward = np.exp(base - source_factor * source + drain_factor * drain)
-        reverse = np.exp(base - source_factor * drain + drain_factor * source)
-        forward *= i0(gate_factor * gate_swing - source_factor * source_swing + drain_factor * drain_swing)
-        reverse *= i0(gate_factor * gate_swing - source_factor * drain_swing + drain_factor * source_swing)
-        return forward - reverse
+    averaged = device(parameters).averaged
 
     def first(pump):
         return averaged(bias, pump, 0.0, low * amplitude, amplitude, 0.0)
@@ -239,37 +237,16 @@ def law_stage(parameters, bias, amplitude, output=0.0):
 # ------------------------------------------------------------------
 
 def coupling(folder, schematic):
+    """The rectifier_coupling bench on the schematic at tt, as signoff would run it."""
     if not Path(schematic).is_file():
         raise CharacteriseError(f"no rectifier netlist at {schematic}; run make build first")
-    lines = ["* rectifier coupling", library_line("tt"), ".temp 27", f".include {schematic}",
-             "vrf source 0 dc 0 ac 1", "rrf source rf 50", "vb vb 0 0.25", "vdchg dchg 0 0",
-             "xdut rf out dchg vb 0 rectifier",
-             "iout 0 out dc 0 ac 0", "ipump 0 xdut.x5.pump dc 0 ac 0",
-             ".control", "ac lin 1 900meg 900meg",
-             "print abs(v(rf)) abs(v(xdut.x1.pump)) abs(v(xdut.x10.pump))",
-             "print abs(v(xdut.x1.gd)/v(xdut.x1.pump)) abs(v(xdut.x1.gs)/v(xdut.x1.pump))",
-             "print abs(v(xdut.x10.gd)/v(xdut.x10.pump)) abs(v(xdut.x10.gs)/v(xdut.x10.pump))",
-             "alter vrf ac=0", "alter iout ac=1",
-             "ac lin 1 100meg 100meg", "print abs(1/(2*pi*100e6*v(out)))",
-             "alter iout ac=0", "alter ipump ac=1",
-             "ac lin 1 100meg 100meg", "print abs(1/(2*pi*100e6*v(xdut.x5.pump)))",
-             ".endc", ".end"]
-    log = run_deck(folder, "coupling", lines)
-    names = ("abs(v(rf))", "abs(v(xdut.x1.pump))", "abs(v(xdut.x10.pump))",
-             "abs(v(xdut.x1.gd)/v(xdut.x1.pump))", "abs(v(xdut.x1.gs)/v(xdut.x1.pump))",
-             "abs(v(xdut.x10.gd)/v(xdut.x10.pump))", "abs(v(xdut.x10.gs)/v(xdut.x10.pump))",
-             "abs(1/(2*pi*100e6*v(out)))", "abs(1/(2*pi*100e6*v(xdut.x5.pump)))")
-    values = printed_values(log, names)
-    return {
-        "pin_share":       values["abs(v(rf))"],
-        "pump_share":      0.5 * (values["abs(v(xdut.x1.pump))"] + values["abs(v(xdut.x10.pump))"]),
-        "gate_share":      0.5 * (values["abs(v(xdut.x1.gd)/v(xdut.x1.pump))"]
-                                  + values["abs(v(xdut.x10.gd)/v(xdut.x10.pump))"]),
-        "gate_leak_share": 0.5 * (values["abs(v(xdut.x1.gs)/v(xdut.x1.pump))"]
-                                  + values["abs(v(xdut.x10.gs)/v(xdut.x10.pump))"]),
-        "output_farad":    values["abs(1/(2*pi*100e6*v(out)))"],
-        "pump_farad":      values["abs(1/(2*pi*100e6*v(xdut.x5.pump)))"],
-    }
+    bench = COUPLING_BENCH.read_text().splitlines()[1:]
+    lines = ["* rectifier coupling", library_line("tt"), ".temp 27", f".include {schematic}"] + bench
+    names = [name for pair in COUPLING_FIGURES.values() for name in pair] + ["output_ff", "pump_ff"]
+    try:
+        return coupling_from_figures(printed_values(run_deck(folder, "coupling", lines), names), str(schematic))
+    except ModelError as error:
+        raise CharacteriseError(str(error)) from error
 
 
 # ------------------------------------------------------------------
@@ -328,7 +305,8 @@ def format_table(results, shares, resistances):
              "#",
              "# Generated by python -m ribbon_tally.model.characterise (make model-kit).",
              "# Do not edit by hand.", ""]
-    lines += ["[coupling]"] + [f"{name:<16}= {value:.6g}" for name, value in shares.items()] + [""]
+    lines += ["[coupling]"] + [f"{name:<16}= {getattr(shares, name):.6g}" for name in Coupling.__dataclass_fields__]
+    lines += [""]
     lines += ["[resistor]"] + [f"{name:<16}= {value:.6g}" for name, value in resistances.items()] + [""]
     lines += ["[replica]", "current         = [" + ", ".join(f"{value:g}" for value in REPLICA_CURRENTS) + "]", ""]
     for condition, (parameters, reference_gate, rms, worst, rows, offsets, gates) in results.items():

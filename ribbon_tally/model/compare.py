@@ -13,7 +13,7 @@ import numpy as np
 
 from ..measure.rectifier import PERIOD, settled_slope
 from . import equations
-from .ladder import Ladder, ModelError, checked_coupling, emf_amplitude, load_kit
+from .ladder import Ladder, ModelError, coupling_from_figures, emf_amplitude, load_kit
 
 BENCH_BIAS = 0.25
 BENCH_CYCLES = 360
@@ -29,13 +29,6 @@ BENCH = {
     "schematic, ss_cold": {"law": "ss_cold", "slopes": (4.79, 0.403),
                            "run": "signoff sim signoff/rssi.toml rectifier --schematic --corner ss_cold"},
 }
-
-COUPLING_FIGURES = {
-    "pump_share":      ("pump1_share_pct", "pump10_share_pct"),
-    "gate_share":      ("gate1_share_pct", "gate10_share_pct"),
-    "gate_leak_share": ("leak1_share_pct", "leak10_share_pct"),
-}
-
 
 @dataclass
 class Row:
@@ -59,16 +52,8 @@ def read_coupling(path):
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for name, value in re.findall(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?\d+)?)", text):
-        figures[name] = float(value)
-    needed = [name for pair in COUPLING_FIGURES.values() for name in pair] + ["output_ff", "pump_ff"]
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise ModelError(f"{path} gives no {', '.join(missing)}")
-    values = {key: (figures[first] + figures[second]) / 200 for key, (first, second) in COUPLING_FIGURES.items()}
-    values.update(output_farad=figures["output_ff"] * 1e-15, pump_farad=figures["pump_ff"] * 1e-15)
-    return checked_coupling(values, str(path))
+    figures = {name: float(value) for name, value in re.findall(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?\d+)?)", text)}
+    return coupling_from_figures(figures, str(path))
 
 
 def model_slope(law, coupling, power):

@@ -13,9 +13,9 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 from scipy.special import i0e
 
-from .characterise import BOLTZMANN_OVER_Q
 
-KIT_LAW = Path(__file__).with_name("kit_law.toml")
+KIT_LAW          = Path(__file__).with_name("kit_law.toml")
+BOLTZMANN_OVER_Q = 8.617333262e-5
 STAGES     = 10
 SOURCE_OHM = 50.0
 MILLIWATT  = 1e-3
@@ -177,6 +177,25 @@ def load_kit(path=KIT_LAW):
     return Kit(laws=laws, coupling=coupling, resistors=ohms)
 
 
+# Figures of the rectifier_coupling bench behind each share, stages 1 and 10
+COUPLING_FIGURES = {
+    "pump_share":      ("pump1_share_pct", "pump10_share_pct"),
+    "gate_share":      ("gate1_share_pct", "gate10_share_pct"),
+    "gate_leak_share": ("leak1_share_pct", "leak10_share_pct"),
+}
+
+
+def coupling_from_figures(figures, where):
+    """Coupling from the figures that the rectifier_coupling bench prints, in percent and fF."""
+    needed = [name for pair in COUPLING_FIGURES.values() for name in pair] + ["output_ff", "pump_ff"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ModelError(f"{where} gives no {', '.join(missing)}")
+    values = {key: (figures[first] + figures[second]) / 200 for key, (first, second) in COUPLING_FIGURES.items()}
+    values.update(output_farad=figures["output_ff"] * 1e-15, pump_farad=figures["pump_ff"] * 1e-15)
+    return checked_coupling(values, where)
+
+
 def checked_coupling(values, where):
     """A coupling whose shares lie in (0, 1] and whose capacitances are positive."""
     for key in ("pump_share", "gate_share", "gate_leak_share"):
@@ -201,17 +220,21 @@ class Ladder:
     load_farad:   float = 0.0
     stages:       int = STAGES
 
+    def first(self, anodes, pumps, amplitude):
+        """Averaged current of M1, from its anode (the stage input) into the pump node."""
+        return self.law.averaged(self.gate_bias + self.coupling.gate_share * anodes, pumps, anodes,
+                                 self.coupling.gate_leak_share * amplitude, amplitude, 0.0)
+
+    def second(self, pumps, outputs, amplitude):
+        """Averaged current of M2, from the pump node into the stage output."""
+        return self.law.averaged(self.gate_bias + self.coupling.gate_share * pumps, outputs, pumps,
+                                 self.coupling.gate_share * amplitude, 0.0, amplitude)
+
     def currents(self, pumps, outputs, amplitude):
         """Averaged current into each pump node through M1 and out of it through M2."""
         inputs = np.concatenate(([0.0], outputs[:-1]))
-        share = self.coupling.gate_share
-        leak = self.coupling.gate_leak_share
         scale = self.law.corrected(amplitude)
-        first = self.law.averaged(self.gate_bias + share * inputs, pumps, inputs,
-                                  leak * amplitude, amplitude, 0.0) * scale
-        second = self.law.averaged(self.gate_bias + share * pumps, outputs, pumps,
-                                   share * amplitude, 0.0, amplitude) * scale
-        return first, second
+        return self.first(inputs, pumps, amplitude) * scale, self.second(pumps, outputs, amplitude) * scale
 
     def derivative(self, amplitude):
         pump_farad = self.coupling.pump_farad
@@ -228,21 +251,11 @@ class Ladder:
 
     def open_circuit(self, amplitude):
         """Output of the unloaded ladder once every stage current has fallen to zero."""
-        share = self.coupling.gate_share
-        leak = self.coupling.gate_leak_share
         level = 0.0
         for _ in range(self.stages):
             anode = level
-
-            def first(pump):
-                return self.law.averaged(self.gate_bias + share * anode, pump, anode, leak * amplitude, amplitude, 0.0)
-
-            pump = brentq(first, anode - 0.5, anode + 0.5, xtol=1e-13)
-
-            def second(output):
-                return self.law.averaged(self.gate_bias + share * pump, output, pump, share * amplitude, 0.0, amplitude)
-
-            level = brentq(second, pump - 0.5, pump + 0.5, xtol=1e-13)
+            pump = brentq(lambda value: self.first(anode, value, amplitude), anode - 0.5, anode + 0.5, xtol=1e-13)
+            level = brentq(lambda value: self.second(pump, value, amplitude), pump - 0.5, pump + 0.5, xtol=1e-13)
         return level
 
     def charge(self, amplitude, level, horizon):
@@ -269,8 +282,6 @@ class Ladder:
                 break
         else:
             raise ModelError(f"the ladder did not integrate at a swing of {amplitude * 1e3:.1f} mV")
-        if solution.status < 0:
-            raise ModelError(f"the ladder did not integrate: {solution.message}")
         return Curve(solution.t[-1], solution.sol, level, solution.status == 1)
 
     def repeated(self, amplitude, level, dead_time, cycles, horizon=40e-3):

@@ -38,8 +38,8 @@ GRID = {
         "trim_ratio":      [1.02, 1.03],
     },
 }
-DEAD_TIMES = [0.0, 10e-9, 25e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9, 300e-9, 500e-9]
-REPEATED_CYCLES = 8
+DEAD_TIMES         = [0.0, 10e-9, 25e-9, 50e-9, 75e-9, 100e-9, 150e-9, 200e-9, 300e-9, 500e-9]
+REPEATED_CYCLES    = 8
 SENSITIVITY_POWERS = (-25, -38)
 
 _EVALUATOR = None
@@ -78,13 +78,11 @@ def run(widths, workers, kit_path):
         return pool.map(_evaluate, jobs, chunksize=4)
 
 
-def best_per_window(rows, clean_only=False):
+def best_per_window(rows):
     """For each window, the candidate with the smallest worst-corner error, preferring those that break no rule."""
     best = {}
     for row in rows:
         width, bottom, values, error, name, bottom_count, codes, failures = row
-        if clean_only and failures:
-            continue
         key = (width, bottom)
         score = (bool(failures), error)
         if key not in best or score < best[key][0]:
