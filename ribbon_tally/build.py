@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks.bias import bias
 from .blocks.rectifier import rectifier
 from .drawing import Library
 from .primitives.bench import deck as primitive_deck
@@ -17,7 +18,7 @@ def build(folder):
     library = Library()
     parts = build_sweep(library)
     block = rectifier(library)
-    parts += [library.find("rectifier_stage"), block]
+    parts += [library.find("rectifier_stage"), block, bias(library)]
     gds, spice = Path(folder, "gds"), Path(folder, "spice")
     gds.mkdir(parents=True, exist_ok=True)
     spice.mkdir(parents=True, exist_ok=True)

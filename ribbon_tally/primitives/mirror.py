@@ -41,24 +41,43 @@ def mirror(library, kind, w, l, ratios=(1,), units=1, name=None):
     """
     ratios, units = check_mirror(kind, w, l, ratios, units)
     name = name or mirror_name(kind, w, l, ratios, units)
-    if library.find(name):
-        return library.find(name)
     outputs = output_names(ratios)
-    drawing = library.new(name, ["ref", *outputs, "s", "b"])
-
     counts = {"ref": units}
     counts.update({output: ratio * units for output, ratio in zip(outputs, ratios)})
+    return bank(library, kind, w, l, counts, "ref", ["ref", *outputs], ["s"], name)
+
+
+def bank(library, kind, w, l, counts, gate, above, below, name):
+    """Branches of unit pairs on one gate, in one common-centroid row.
+
+    counts gives the units of each drain net. When the gate is one of
+    them, that branch is diode-connected; otherwise the gate is a port
+    of its own. above and below list the buses on either side of the
+    row, nearest first, the source bus s among them.
+    """
+    if library.find(name):
+        return library.find(name)
+    check_mos(kind, w, l, 1)
+    total = sum(check_count(f"units of {net}", units, f"{kind} bank") for net, units in counts.items())
+    if total > MAX_UNITS:
+        raise ParameterError(f"{kind} bank: {total} units in all is outside 1 to {MAX_UNITS}")
+    diode = gate in counts
+    ports = [*counts, *([] if diode else [gate]), "s", "b"]
+    drawing = library.new(name, ports)
+
     order = centroid_order(counts)
-    drains = {branch: branch for branch in counts}
-    gates = {branch: "ref" for branch in counts}
-    columns, fingers = unit_pattern(order, drains, gates)
-    row = draw_row(drawing, kind, w, l, columns, fingers, ["ref", *outputs], ["s"], "ref")
+    columns, fingers = unit_pattern(order, {net: net for net in counts}, {net: gate for net in counts})
+    row = draw_row(drawing, kind, w, l, columns, fingers, above, below, gate)
 
-    # diode connection from the gate pad to the reference bus
-    gate, bus = row.gates["ref"], row.buses["ref"]
-    drawing.box("met3", Box(gate.left, gate.bottom, gate.right, bus.top))
-    drawing.box("met3", Box(gate.left, bus.bottom, bus.right, bus.top))
+    # diode connection from the gate pad to its bus
+    pad_box = row.gates[gate]
+    if diode:
+        bus = row.buses[gate]
+        drawing.box("met3", Box(pad_box.left, pad_box.bottom, pad_box.right, bus.top))
+        drawing.box("met3", Box(pad_box.left, bus.bottom, bus.right, bus.top))
+    else:
+        drawing.terminal(gate, "met3", pad_box)
 
-    for net in ["ref", *outputs, "s"]:
+    for net in [*counts, "s"]:
         drawing.terminal(net, "met3", row.buses[net])
     return drawing.finish()
