@@ -87,6 +87,8 @@ LINE         = 400      # metal 4 verticals
 PITCH        = 1000     # between metal 4 verticals
 CHAIN_PITCH  = 1900     # each chain device's source overlaps the drain tie below it
 LABEL_LENGTH = 600
+RISER_HALF   = 250      # met3.6, 0.24 um2 of metal 3 at a lone via stack
+CAP_LIFT     = 1000     # capm.11 keeps 1.34 um from the vdd strap below
 
 
 def via_drop(drawing, bus, x):
@@ -104,12 +106,21 @@ def drop_line(drawing, x, y0, y1):
     return vertical(drawing, "met4", x, y0, y1, LINE)
 
 
+def riser(drawing, x, y, bottom, top):
+    """A via stack whose metal 3, when it passes through it, meets the minimum area alone."""
+    area = pad(drawing, x, y, bottom, top)
+    if bottom in ("met1", "met2") and top in ("met3", "met4"):
+        drawing.box("met3", Box(x - RISER_HALF, y - RISER_HALF, x + RISER_HALF, y + RISER_HALF))
+        return Box(x - RISER_HALF, y - RISER_HALF, x + RISER_HALF, y + RISER_HALF)
+    return area
+
+
 def met1_to_line(drawing, point, x):
     """A metal 1 point carried on metal 2 to a metal 4 line at x."""
     px, py = point
     pad(drawing, px, py, "met1", "met2")
     horizontal(drawing, "met2", py, px, x, rule("met2.width") + 40)
-    pad(drawing, x, py, "met2", "met4")
+    riser(drawing, x, py, "met2", "met4")
     return py
 
 
@@ -177,7 +188,7 @@ def bias(library, sizing=STARTING, name="bias"):
     chain_x = max(pmos.bounds().right, injector.bounds().right) + 1750 - chain_box.left
     chain = [drawing.place(found["chain"], chain_x, pmos_y - 2500 + index * CHAIN_PITCH)
              for index in range(sizing.chain_count)]
-    capacitor = drawing.place(found["kick"], chain_x + chain_box.right + 1500, pmos_y)
+    capacitor = drawing.place(found["kick"], chain_x + chain_box.right + 1500, pmos_y + CAP_LIFT)
 
     pmos_inner = pmos.bounds()
     for box in [each.bounds() for each in chain] + [capacitor.bounds()]:
@@ -220,7 +231,7 @@ def bias(library, sizing=STARTING, name="bias"):
     for lower, upper in zip(chain, chain[1:]):
         diode_tie(drawing, lower)
     chain_line = chain[-1].terminal("d").box.centre[0]
-    pad(drawing, chain_line, foot[1], "met1", "met4")
+    riser(drawing, chain_line, foot[1], "met1", "met4")
     pad(drawing, chain_line, jog_y, "met3", "met4")
     horizontal(drawing, "met3", jog_y, kick_x, chain_line, 400)
     drop_line(drawing, chain_line, jog_y, foot[1])
@@ -274,7 +285,7 @@ def bias(library, sizing=STARTING, name="bias"):
         left_label(drawing, port, pmos.terminal(port).box)
     for port, terminal in (("i_boost", "d"), ("burst", "g")):
         x, y = switch.terminal(terminal).box.centre
-        drawing.label(port, "met3", pad(drawing, x, y, "met1", "met3"))
+        drawing.label(port, "met3", riser(drawing, x, y, "met1", "met3"))
 
     netlist(drawing, found, sizing)
     return drawing.finish()
