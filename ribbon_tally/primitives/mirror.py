@@ -58,6 +58,9 @@ def bank(library, kind, w, l, counts, gate, above, below, name):
     if library.find(name):
         return library.find(name)
     check_mos(kind, w, l, 1)
+    for net in ("s", "b"):
+        if net in counts or net == gate:
+            raise ParameterError(f"{kind} bank: {net} is the source or body port and cannot name a branch or the gate")
     total = sum(check_count(f"units of {net}", units, f"{kind} bank") for net, units in counts.items())
     if total > MAX_UNITS:
         raise ParameterError(f"{kind} bank: {total} units in all is outside 1 to {MAX_UNITS}")
