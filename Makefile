@@ -7,7 +7,7 @@ VENV        ?= .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 
-.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi compare-bare model model-kit model-coupling warm-start clean
+.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi spread compare-bare model model-kit model-coupling warm-start clean
 
 all: bench
 
@@ -46,12 +46,24 @@ signoff-primitives: build
 signoff-rssi: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/rssi.toml
 
+# The corner spread of the rectifier slope, from the last rssi sign-off run.
+# While signoff/pending lists it, a failure is printed as a listed miss, and
+# a pass fails until the row is removed.
+spread: $(VENV)/done
+	status=0; $(PYTHON) -m ribbon_tally.measure.spread build/signoff/rssi/spec/values.csv || status=$$?; \
+	if grep -q '^plan:bench:rectifier_spread ' signoff/pending; then \
+	    if [ $$status -eq 0 ]; then echo "spread: met, but signoff/pending still lists it"; exit 1; fi; \
+	    echo "spread: listed miss in signoff/pending"; exit 0; \
+	fi; \
+	exit $$status
+
 # Both configurations run even when an earlier step fails, so CI shows both.
 check: test
 	status=0; \
 	$(MAKE) guard-rings || status=1; \
 	$(MAKE) signoff-primitives || status=1; \
 	$(MAKE) signoff-rssi || status=1; \
+	$(MAKE) spread || status=1; \
 	exit $$status
 
 clean:
@@ -61,11 +73,12 @@ clean:
 # Second simulation: the rectifier bench on the bare rectifier
 # ------------------------------------------------------------------
 
-compare-bare: $(VENV)/done
+compare-bare: build
 	mkdir -p build/compare
 	printf '%s\n' '* bare rectifier under the rectifier bench, tt' \
 	    '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' \
-	    '.temp 27' '.param vdd=1.8' '.include $(CURDIR)/benches/bare_rectifier.spice' > build/compare/run.sp
+	    '.temp 27' '.param vdd=1.8' '.include $(CURDIR)/benches/bare_rectifier.spice' \
+	    '.include $(CURDIR)/build/spice/bias.spice' > build/compare/run.sp
 	cp benches/rectifier_warm_start.spice build/compare/
 	tail -n +2 benches/rectifier.sp >> build/compare/run.sp
 	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > build/compare/.spiceinit

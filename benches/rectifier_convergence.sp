@@ -18,12 +18,21 @@ rectifier convergence bench
 .param power_dbm = -25
 .param emf       = {sqrt(8 * 50 * 1e-3 * pwr(10, power_dbm / 10))}
 
-vrf     source  0   sin(0 {emf} 900meg)
-rrf     source  rf  50
-vbias   vb      0   0.25
-vdchg   dchg    0   0
+vrf       source  0   sin(0 {emf} 900meg)
+rrf       source  rf  50
+vdchg     dchg    0   0
+vsupply   vdd     0   {vdd}
+vmiddle   middle  0   {vdd / 2}
+vburst    burst   0   0
 
-xdut rf out dchg vb 0 rectifier
+* The comparator's current outputs and the boost line sit at mid-supply.
+xbias vdd 0 vb middle middle middle middle burst bias
+xdut  rf out dchg vb 0 rectifier
+
+* The bias also has a zero-current operating point, so every operating
+* point starts from its live one. These tt levels reach the live point at
+* ss_cold and ff_hot as well.
+.nodeset v(xbias.pg)=1.14 v(xbias.ng)=0.31 v(xbias.rs)=0.066 v(xbias.kick)=0.067 v(vb)=0.21
 
 * ------------------------------------------------------------------
 * Warm start
@@ -41,13 +50,24 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* pg sits 0.53 V to 0.82 V below vdd at the bias's live point at the three
+* corners, and near vdd at its zero-current point. A run that starts there
+* stops before it writes its waveform, so no row reads an unbiased rectifier.
+
 * -25 dBm, normal, as in the rectifier bench
 if warm_known = 0
   echo Error: the warm start holds no pump levels for this vdd and power
   quit
 end
-save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9)
+save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9) v(vb) v(vdd) v(xbias.pg)
 tran 22.2222p 400n 0 22.2222p
+let bias_vb_m25dbm_normal_mv       = 1e3 * v(vb)[0]
+let bias_headroom_m25dbm_normal_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
+print bias_vb_m25dbm_normal_mv bias_headroom_m25dbm_normal_mv
+if bias_headroom_m25dbm_normal_mv < 300
+  echo Error: the bias started at its zero-current point and pg lies within 300 mV of vdd
+  quit
+end
 let output = v(out)
 let pump1  = v(xdut.x1.pump)
 let gate1  = v(xdut.x1.gd)
@@ -61,6 +81,13 @@ rusage time
 * -25 dBm, reltol and maximum step halved
 option reltol=5e-6
 tran 11.1111p 400n 0 11.1111p
+let bias_vb_m25dbm_tight_mv       = 1e3 * v(vb)[0]
+let bias_headroom_m25dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
+print bias_vb_m25dbm_tight_mv bias_headroom_m25dbm_tight_mv
+if bias_headroom_m25dbm_tight_mv < 300
+  echo Error: the bias started at its zero-current point and pg lies within 300 mV of vdd
+  quit
+end
 let output = v(out)
 let pump1  = v(xdut.x1.pump)
 let gate1  = v(xdut.x1.gd)
@@ -80,8 +107,15 @@ if warm_known = 0
   echo Error: the warm start holds no pump levels for this vdd and power
   quit
 end
-save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9)
+save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9) v(vb) v(vdd) v(xbias.pg)
 tran 22.2222p 400n 0 22.2222p
+let bias_vb_m35dbm_normal_mv       = 1e3 * v(vb)[0]
+let bias_headroom_m35dbm_normal_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
+print bias_vb_m35dbm_normal_mv bias_headroom_m35dbm_normal_mv
+if bias_headroom_m35dbm_normal_mv < 300
+  echo Error: the bias started at its zero-current point and pg lies within 300 mV of vdd
+  quit
+end
 let output = v(out)
 let pump1  = v(xdut.x1.pump)
 let gate1  = v(xdut.x1.gd)
@@ -95,6 +129,13 @@ rusage time
 * -35 dBm, reltol and maximum step halved
 option reltol=5e-6
 tran 11.1111p 400n 0 11.1111p
+let bias_vb_m35dbm_tight_mv       = 1e3 * v(vb)[0]
+let bias_headroom_m35dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
+print bias_vb_m35dbm_tight_mv bias_headroom_m35dbm_tight_mv
+if bias_headroom_m35dbm_tight_mv < 300
+  echo Error: the bias started at its zero-current point and pg lies within 300 mV of vdd
+  quit
+end
 let output = v(out)
 let pump1  = v(xdut.x1.pump)
 let gate1  = v(xdut.x1.gd)

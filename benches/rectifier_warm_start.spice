@@ -7,18 +7,21 @@
 * Do not edit by hand.
 *
 * Each pump node starts where M1's averaged current into it equals M2's
-* out of it with every output discharged, at V_b = 0.25 V. The model
-* holds no rectified gate offset, so the gates keep their operating point
-* at V_b and take no .ic. Without their own .ic the operating point would
-* lift the hold nodes to the pump level, so they start at 0 V.
+* out of it with every output discharged, at the V_b that the bias's
+* replica gives at the corner when fed 0.5 nA PTAT at tt, read from the
+* kit's own replica sweep. Both devices scale alike with V_b, so the
+* levels do not depend on it. The model holds no rectified gate offset,
+* so the gates keep their operating point at V_b and take no .ic. Without
+* their own .ic the operating point would lift the hold nodes to the pump
+* level, so they start at 0 V.
 *
-* case  corner    vdd (V)  law       power (dBm)  pump, stage 1 (mV)  pump, stage 10 (mV)
-* 1     tt        1.80     tt        -25          1.1552              1.1552
-* 2     tt        1.80     tt        -35          0.1247              0.1247
-* 3     ss_cold   1.62     ss_cold   -25          1.4011              1.4011
-* 4     ss_cold   1.62     ss_cold   -35          0.1582              0.1582
-* 5     ff_hot    1.98     ff_hot    -25          0.9527              0.9527
-* 6     ff_hot    1.98     ff_hot    -35          0.1006              0.1006
+* case  corner    vdd (V)  law       V_b (mV)  power (dBm)  pump, stage 1 (mV)  pump, stage 10 (mV)
+* 1     tt        1.80     tt        210.5     -25          1.1552              1.1552
+* 2     tt        1.80     tt        210.5     -35          0.1247              0.1247
+* 3     ss_cold   1.62     ss_cold   368.3     -25          1.4011              1.4011
+* 4     ss_cold   1.62     ss_cold   368.3     -35          0.1582              0.1582
+* 5     ff_hot    1.98     ff_hot    77.9      -25          0.9527              0.9527
+* 6     ff_hot    1.98     ff_hot    77.9      -35          0.1006              0.1006
 
 * ------------------------------------------------------------------
 * Corner and power of the run

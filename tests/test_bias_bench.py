@@ -414,23 +414,46 @@ def test_retry_sets_gmin_after_the_deck_options():
     assert bench.RETRY_OPTIONS not in bench.compose("bias\n.end\n", "h", "c")
 
 
-@pytest.mark.parametrize("first, second, code", [(True, False, 0), (True, True, 1), (False, False, 0)])
-def test_fallback_runs_again_at_the_retry_gmin(tmp_path, monkeypatch, capsys, first, second, code):
+@pytest.mark.parametrize("first, second, settled, runs", [
+    (False, False, True, [("dc", False)]),
+    (True, False, True, [("dc", False), ("dc", True)]),
+    (True, True, True, [("dc", False), ("dc", True), ("settle", False)]),
+    (True, True, False, [("dc", False), ("dc", True), ("settle", False)]),
+    ("dead", "dead", True, [("dc", False), ("settle", False)]),
+])
+def test_fallback_runs_again_then_settles(tmp_path, monkeypatch, capsys, first, second, settled, runs):
     for name in ("header.spice", "cell.spice"):
         (tmp_path / name).write_text("* placeholder\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cell.spice"))
     text = (CASES / "bias_dc_log.txt").read_text()
     fallback = "Note: Transient op started\nNote: Transient op finished successfully\n"
-    runs = []
+    made = []
 
     def fake_run(kind, folder, header, netlist, retry=False):
-        runs.append(retry)
-        (Path(folder) / f"bias_{kind}.log").write_text((fallback if (second if retry else first) else "") + text)
+        made.append((kind, retry))
+        if kind == "settle":
+            log = text if settled else text.replace("power_nw", "power")
+        else:
+            state = second if retry else first
+            log = (fallback if state is True else "") + text
+            if state == "dead":
+                log = re.sub(r"(?m)^iref_na = .*$", "iref_na = 0.05", log)
+        (Path(folder) / f"bias_{kind}.log").write_text(log)
 
     monkeypatch.setattr(bench, "simulate_bench", fake_run)
-    assert main(["dc", "--folder", str(tmp_path)]) == code
-    assert runs == ([False, True] if first else [False])
+    code = main(["dc", "--folder", str(tmp_path)])
+    assert made == runs
+    assert code == (0 if settled else 1)
+    if settled:
+        assert "power_nw = " in capsys.readouterr().out
+
+
+def test_settle_deck_prints_every_figure():
+    deck = bench.SETTLE_DECK.read_text()
+    for name in bench.DC_FIGURES + ("i_boost_na",):
+        assert re.search(rf"(?m)^let {name}\s+=", deck)
+    assert "stop after" in deck
 
 
 def test_failing_ngspice_fails(tmp_path, monkeypatch, capsys):

@@ -3,14 +3,19 @@
 # ------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 
 import pytest
 
 from ribbon_tally.model import warm_start
 from ribbon_tally.model.compare import POWERS, read_coupling
 from ribbon_tally.model.ladder import Ladder, ModelError, emf_amplitude, load_kit
+from ribbon_tally.model.window import conditions
 
 CORNERS = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
+
+# V_b of the replica at each corner, Rectifier and timing model, section 7
+REPLICA_BIAS = {"tt": 0.211, "ss_cold": 0.368, "ff_hot": 0.078}
 
 
 @pytest.fixture(scope="module")
@@ -38,18 +43,43 @@ def test_every_corner_and_power_has_ten_levels(starts):
     assert set(starts) == {(corner, power) for corner in CORNERS for power in POWERS}
     for start in starts.values():
         assert len(start.pumps) == 10
-        assert start.gate == 0.25
 
 
-def test_each_level_balances_the_two_devices(starts):
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_each_corner_starts_at_its_own_replica_bias(starts, corner):
+    kit = load_kit()
+    law = kit.laws[corner]
+    expected = law.replica_gate(warm_start.REPLICA_CURRENT * conditions(kit)[corner].reference)
+    for power in POWERS:
+        assert starts[corner, power].gate == pytest.approx(expected, rel=1e-12)
+        assert starts[corner, power].gate == pytest.approx(REPLICA_BIAS[corner], abs=1e-3)
+
+
+def test_no_corner_starts_at_the_old_fixed_bias(starts):
+    gates = {corner: starts[corner, POWERS[0]].gate for corner in CORNERS}
+    assert gates["ff_hot"] < gates["tt"] < gates["ss_cold"]
+    assert all(abs(gate - 0.25) > 0.03 for gate in gates.values())
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_each_level_balances_the_two_devices(starts, corner):
     kit = load_kit()
     coupling = read_coupling(warm_start.COUPLING)
-    start = starts["tt", -25]
-    ladder = Ladder(kit.laws["tt"], coupling, 0.25, stages=1)
+    start = starts[corner, -25]
+    ladder = Ladder(kit.laws[corner], coupling, start.gate, stages=1)
     amplitude = emf_amplitude(-25) * coupling.pump_share
     into = ladder.first(0.0, start.pumps[0], amplitude)
     out_of = ladder.second(start.pumps[0], 0.0, amplitude)
     assert into == pytest.approx(out_of, rel=1e-6)
+
+
+def test_levels_do_not_depend_on_the_bias(starts):
+    """Both devices carry the same e^(g V_b), so the balance point stays where 0.25 V put it."""
+    kit = load_kit()
+    coupling = read_coupling(warm_start.COUPLING)
+    amplitude = emf_amplitude(-25) * coupling.pump_share
+    fixed = Ladder(kit.laws["ff_hot"], coupling, 0.25).pump_levels(amplitude)
+    assert starts["ff_hot", -25].pumps == pytest.approx(fixed, rel=1e-9)
 
 
 def test_levels_follow_the_second_order_form(starts):
@@ -99,6 +129,34 @@ def test_committed_include_file_is_the_writers_output(starts):
 # ------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------
+
+@pytest.mark.parametrize("current", [0.9 * 0.05e-9, 1.1 * 20e-9])
+def test_replica_current_outside_the_kit_sweep_is_refused(current):
+    with pytest.raises(ModelError, match="outside the kit's sweep"):
+        warm_start.warm_starts(["tt"], replica_current=current)
+
+
+def test_replica_current_just_inside_the_kit_sweep_is_read():
+    kit = load_kit()
+    lowest = kit.laws["tt"].replica_current[0]
+    found = warm_start.warm_starts(["tt"], replica_current=1.001 * lowest)
+    assert found[0].gate == pytest.approx(kit.laws["tt"].replica_gate(1.001 * lowest))
+
+
+def test_starts_with_two_replica_currents_are_refused(starts):
+    found = list(starts.values())
+    found[0] = replace(found[0], replica=2 * found[0].replica)
+    with pytest.raises(ModelError, match="one replica current"):
+        warm_start.deck_text(found)
+
+
+def test_include_file_names_each_corners_bias(starts):
+    text = warm_start.deck_text(list(starts.values()))
+    assert "at V_b = 0.25 V" not in text
+    for corner in CORNERS:
+        row = next(line for line in text.splitlines() if re.match(rf"\* \d+ +{corner} ", line))
+        assert f"{starts[corner, POWERS[0]].gate * 1e3:.1f}" in row.split()
+
 
 def test_unknown_corner_is_refused():
     with pytest.raises(ModelError, match="no sign-off corner tt_hot"):

@@ -26,6 +26,7 @@ CELL         = "bias"
 BENCHES      = Path(__file__).resolve().parents[2] / "benches"
 DC_DECK      = BENCHES / "bias.sp"
 POWERUP_DECK = BENCHES / "bias_powerup.sp"
+SETTLE_DECK  = BENCHES / "bias_settle.sp"
 PROBED_FILE  = "bias_probed.spice"
 KIT_PREFIX   = "sky130_fd_pr__"
 
@@ -417,7 +418,7 @@ def compose(deck_text, header, netlist, retry=False):
 
 
 def deck_path(kind):
-    return DC_DECK if kind == "dc" else POWERUP_DECK
+    return {"dc": DC_DECK, "powerup": POWERUP_DECK, "settle": SETTLE_DECK}[kind]
 
 
 def simulate_bench(kind, folder, header, netlist, retry=False):
@@ -429,6 +430,15 @@ def simulate_bench(kind, folder, header, netlist, retry=False):
     probed.write_text(probed_netlist(Path(netlist).read_text(errors="replace")))
     deck = compose(deck_path(kind).read_text(), Path(header).resolve(), probed.resolve(), retry)
     simulate(folder, f"bias_{kind}", deck)
+
+
+def live(kind, folder):
+    """Whether the run's reference current is that of a live core; an unreadable one is left to the figures."""
+    try:
+        reference = printed((Path(folder) / f"bias_{kind}.log").read_text(errors="replace"), ("iref_na",))
+    except (MeasureError, OSError):
+        return True
+    return reference["iref_na"] >= LIVE_FLOOR_NA
 
 
 def fell_back(kind, folder):
@@ -449,7 +459,7 @@ def figures(kind, folder):
     if FALLBACK in log_text:
         raise MeasureError(f"an operating point in {log.name} converged only by ngspice's transient fallback, "
                            f"so it is no DC solution")
-    if kind == "dc":
+    if kind in ("dc", "settle"):
         return dc_figures(log_text)
     return powerup_figures(folder, log_text, step_bound(deck_path(kind).read_text()))
 
@@ -471,6 +481,7 @@ def main(argv=None):
             raise MeasureError("SIGNOFF_DIR is not set and no --folder was given, so the run folder is unknown")
 
         # run
+        kind = arguments.kind
         if not arguments.measure_only:
             header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
             for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
@@ -481,9 +492,18 @@ def main(argv=None):
                 print(f"bias bench: note: no operating point at the deck's gmin; run again with {RETRY_OPTIONS}",
                       file=sys.stderr)
                 simulate_bench(arguments.kind, arguments.folder, header, netlist, retry=True)
+            if arguments.kind == "dc" and (fell_back("dc", arguments.folder) or not live("dc", arguments.folder)):
+                print("bias bench: note: no live operating point at either gmin; the cell is settled from a supply "
+                      "ramp instead", file=sys.stderr)
+                simulate_bench("settle", arguments.folder, header, netlist)
+                kind = "settle"
+
+        elif kind == "dc" and (Path(arguments.folder) / "bias_settle.log").is_file() and (
+                fell_back("dc", arguments.folder) or not live("dc", arguments.folder)):
+            kind = "settle"
 
         # figures
-        found = figures(arguments.kind, arguments.folder)
+        found = figures(kind, arguments.folder)
     except MeasureError as error:
         print(f"bias bench: {error}", file=sys.stderr)
         return 1

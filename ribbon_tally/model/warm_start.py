@@ -9,8 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from .compare import BENCH_BIAS, POWERS, read_coupling
+from .compare import POWERS, read_coupling
 from .ladder import KIT_LAW, STAGES, Ladder, ModelError, emf_amplitude, load_kit
+from .window import Design, conditions
 
 ROOT     = Path(__file__).resolve().parents[2]
 LIMITS   = ROOT / "signoff/rssi.limits.toml"
@@ -27,6 +28,9 @@ VDD_TOLERANCE   = 0.005
 POWER_TOLERANCE = 0.005
 POWER_PARAMETER = "power_dbm"
 
+# Replica current at tt, from the starting sizing of the window study
+REPLICA_CURRENT = Design().replica_current
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -38,11 +42,12 @@ class Corner:
 
 @dataclass(frozen=True)
 class Start:
-    corner: Corner
-    law:    str
-    power:  float
-    pumps:  tuple
-    gate:   float
+    corner:  Corner
+    law:     str
+    power:   float
+    pumps:   tuple
+    gate:    float
+    replica: float = REPLICA_CURRENT
 
 
 # ------------------------------------------------------------------
@@ -84,12 +89,19 @@ def corner_law(kit, corner):
     raise ModelError(f"the kit law has no condition at {corner.process}, {corner.temp:g} C for corner {corner.name}")
 
 
+def replica_bias(kit, law, replica_current=REPLICA_CURRENT):
+    """V_b of the diode-connected replica at the law's condition, fed the PTAT reference scaled from tt."""
+    condition = conditions(kit)[law.name]
+    return law.replica_gate(replica_current * condition.reference)
+
+
 # ------------------------------------------------------------------
 # Pump levels
 # ------------------------------------------------------------------
 
-def warm_starts(corner_names=None, powers=POWERS, kit_path=KIT_LAW, coupling_path=COUPLING, limits_path=LIMITS):
-    """The pump and gate DC of every stage at each corner and bench power."""
+def warm_starts(corner_names=None, powers=POWERS, kit_path=KIT_LAW, coupling_path=COUPLING, limits_path=LIMITS,
+                replica_current=REPLICA_CURRENT):
+    """The pump and gate DC of every stage at each corner and bench power, at the corner's replica V_b."""
     corners = read_corners(limits_path)
     names = list(corners) if corner_names is None else list(corner_names)
     unknown = [name for name in names if name not in corners]
@@ -106,10 +118,11 @@ def warm_starts(corner_names=None, powers=POWERS, kit_path=KIT_LAW, coupling_pat
     for name in names:
         corner = corners[name]
         law = corner_law(kit, corner)
-        ladder = Ladder(law, coupling, BENCH_BIAS)
+        bias = replica_bias(kit, law, replica_current)
+        ladder = Ladder(law, coupling, bias)
         for power in powers:
             amplitude = emf_amplitude(power) * coupling.pump_share
-            starts.append(Start(corner, law.name, power, ladder.pump_levels(amplitude), BENCH_BIAS))
+            starts.append(Start(corner, law.name, power, ladder.pump_levels(amplitude), bias, replica_current))
     return starts
 
 
@@ -133,6 +146,10 @@ def deck_text(starts):
     ordered = sorted(starts, key=lambda start: number[start.corner, start.power])
     cases = [number[start.corner, start.power] for start in ordered]
     stages = len(ordered[0].pumps)
+    replicas = {start.replica for start in starts}
+    if len(replicas) != 1:
+        raise ModelError("the warm start needs one replica current at every corner")
+    replica = replicas.pop()
 
     corner_terms = [f"abs(vdd - {corner.vdd:g}) < {VDD_TOLERANCE:g} ? {index}" for index, corner in enumerate(corners, 1)]
     power_terms = [f"abs({POWER_PARAMETER} - ({power:g})) < {POWER_TOLERANCE:g} ? {index}"
@@ -147,16 +164,20 @@ def deck_text(starts):
         "* Do not edit by hand.",
         "*",
         "* Each pump node starts where M1's averaged current into it equals M2's",
-        f"* out of it with every output discharged, at V_b = {BENCH_BIAS:g} V. The model",
-        "* holds no rectified gate offset, so the gates keep their operating point",
-        "* at V_b and take no .ic. Without their own .ic the operating point would",
-        "* lift the hold nodes to the pump level, so they start at 0 V.",
+        "* out of it with every output discharged, at the V_b that the bias's",
+        f"* replica gives at the corner when fed {replica * 1e9:g} nA PTAT at tt, read from the",
+        "* kit's own replica sweep. Both devices scale alike with V_b, so the",
+        "* levels do not depend on it. The model holds no rectified gate offset,",
+        "* so the gates keep their operating point at V_b and take no .ic. Without",
+        "* their own .ic the operating point would lift the hold nodes to the pump",
+        "* level, so they start at 0 V.",
         "*",
-        "* case  corner    vdd (V)  law       power (dBm)  pump, stage 1 (mV)  pump, stage 10 (mV)",
+        "* case  corner    vdd (V)  law       V_b (mV)  power (dBm)  pump, stage 1 (mV)  pump, stage 10 (mV)",
     ]
     for case, start in zip(cases, ordered):
         lines.append(f"* {case:<4}  {start.corner.name:<8}  {start.corner.vdd:<7.2f}  {start.law:<8}  "
-                     f"{start.power:<11g}  {start.pumps[0] * 1e3:<18.4f}  {start.pumps[-1] * 1e3:.4f}")
+                     f"{start.gate * 1e3:<8.1f}  {start.power:<11g}  {start.pumps[0] * 1e3:<18.4f}  "
+                     f"{start.pumps[-1] * 1e3:.4f}")
     lines += [
         "",
         "* ------------------------------------------------------------------",
@@ -208,7 +229,7 @@ def main(argv=None):
         return 1
     for start in starts:
         levels = " ".join(f"{level * 1e3:.4f}" for level in start.pumps)
-        print(f"{start.corner.name:<8} {start.power:>4g} dBm  pump DC (mV) {levels}  gates {start.gate:g} V")
+        print(f"{start.corner.name:<8} {start.power:>4g} dBm  pump DC (mV) {levels}  gates {start.gate * 1e3:.1f} mV")
     return 0
 
 
