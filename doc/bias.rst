@@ -143,3 +143,157 @@ drain-induced barrier lowering both shrink the pair's share of the
 slope. The unit test ``test_reference_against_the_weak_inversion_law``
 holds the simulated current between V_t·ln(8)/R and the figure with the
 diode's η, and the pair's probed current equal to v(rs)/R within 0.5 %.
+
+4. Results
+==========
+
+The bench ``bias`` (``python3 -m ribbon_tally.measure.bias dc``) runs the
+extracted cell, R+C extraction by Magic through ``signoff``, at each corner
+and at -40 °C, 27 °C and 85 °C and 1.62 V, 1.80 V and 1.98 V. It holds the
+three sourced outputs and ``i_boost`` at half the supply, starts the
+operating point from a nodeset on the live state, and refuses one whose
+reference is under 0.1 nA. The currents inside the cell (the ``ng`` diode,
+the pair, the replica, the injector and the chain) are read through 0 V
+sources that the command puts in series with those devices in a copy of
+the netlist. Where no operating point converges, the command runs again at
+a gmin of 1 pS, and then settles the cell from a supply ramp
+(``benches/bias_settle.sp``). On the clean cell every operating point of
+the run below converged at the deck's own gmin. The bench
+``bias_powerup`` ramps the supply from 0 V in 10 µs and in 1 ms and
+compares the ``ng`` diode's current 1.5 ms after each ramp with the live
+operating point.
+
+The figures below come from ``signoff run signoff/rssi.toml -j 4``, at
+each corner's own temperature and supply, from the logs under
+``build/signoff/rssi/spec/bias/`` and ``bias_powerup/``.
+
+.. list-table:: Bias figures on the extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - reference, ``ng`` diode (nA)
+     - 2.010
+     - 1.316
+     - 2.931
+     -
+   * - ``i_first`` (nA)
+     - 3.973
+     - 2.606
+     - 5.786
+     -
+   * - ``i_cs`` and ``i_inv`` (nA)
+     - 0.993
+     - 0.652
+     - 1.447
+     -
+   * - ``i_boost``, burst high (nA)
+     - 18.01
+     - 11.51
+     - 26.75
+     -
+   * - ``i_boost``, burst low (nA)
+     - 9.2e-5
+     - 8.3e-6
+     - 3.4e-3
+     - at most 0.1
+   * - replica current (nA)
+     - 0.503
+     - 0.329
+     - 0.734
+     -
+   * - ``vb`` (mV)
+     - 210.8
+     - 367.5
+     - 79.0
+     -
+   * - supply current (nA)
+     - 10.45
+     - 6.857
+     - 15.21
+     -
+   * - own supply power (nW)
+     - 8.08
+     - 4.78
+     - 12.93
+     - at most 14.26
+   * - start-up current, live (pA)
+     - 0.43
+     - 0.009
+     - 18.7
+     - at most 64
+   * - live after the 10 µs ramp (%)
+     - 100.26
+     - 99.66
+     - 99.96
+     - 95 to 105
+   * - live after the 1 ms ramp (%)
+     - 99.97
+     - 99.98
+     - 100.00
+     - 95 to 105
+   * - peak injection, 10 µs ramp (µA)
+     - 10.8
+     - 7.43
+     - 13.6
+     - at least 0.5
+
+The own supply power is the supply current less the three sourced
+outputs, times the supply. The ribbon-tally architecture, section 4.4,
+gives the reference core 6.4 nA at ff_hot and the replica 0.5 nA of the
+3 nA line at tt, 0.8 nA at ff_hot, so the bias's share is
+(6.4 nA + 0.8 nA) × 1.98 V = 14.26 nW, with the bias's own leakage inside
+it. Over all 27 conditions of each corner the power is largest at ff_hot,
+85 °C and 1.98 V (12.93 nW) and smallest at ss_cold, -40 °C and 1.62 V
+(4.78 nW). At tt and 1.80 V the reference rises with temperature from
+1.556 nA at -40 °C to 2.440 nA at 85 °C, and ``vb`` falls from 326.9 mV to
+114.9 mV, which is the replica cancelling the threshold's drift.
+
+The Monte Carlo run draws 40 fixed-seed mismatch samples at tt. The
+standard deviation over the mean is 2.64 % for ``i_first`` (3.741 nA to
+4.171 nA) and 3.65 % for the replica current (0.467 nA to 0.550 nA),
+against a bound of 5 % for each (rows ``bias_first_mismatch`` and
+``bias_replica_mismatch``), since the Rectifier and timing model gives no
+bound of its own yet. The replica's single unit against the diode's four
+sets most of its spread, about 3.4 % by hand from the pfet's threshold
+matching over 32 µm² a unit.
+
+5. Rectifier with its V_b
+=========================
+
+The rectifier bench now takes ``vb`` from the extracted bias at every
+corner (Rectifier bench, section 3). The settled slopes from the same run
+are 338.7 V/s and 31.05 V/s at tt, 236.9 V/s and 21.41 V/s at ss_cold,
+and 536.3 V/s and 50.11 V/s at ff_hot, at -25 dBm and -35 dBm. Every
+corner settles at both powers. The corners spread by 3.42 dB of input at
+-25 dBm (``make spread``), inside the 9 dB of trim. With the bias in the
+deck, one microsecond of RF costs about 1030 CPU seconds at -25 dBm at tt,
+against 246 s with a bench source, because the bias adds 155 devices to
+the 120 of the rectifier.
+
+6. PTAT-open fault
+==================
+
+The patch ``tests/faults/ptat_open.patch``, marked as a deliberate test
+bug, leaves out the strap from the resistor's head to ``rs`` and ties the
+head to a net of its own in the netlist. The sense unit's source then
+floats, ``kick`` stays high and the injector runs without end. On the
+schematic at ss_cold, -40 °C and 1.62 V the bias then draws 88 nA, and on
+the extracted cell at ss_cold, -40 °C and 1.8 V it draws 61 µA, against its
+share of 14.26 nW. It is entered as a ``[[fault]]`` against the row
+``bias_power``. The entries against the specification's standby and
+temperature rows stay in ``signoff/pending`` until those benches exist.
+
+7. Not run
+==========
+
+The comparator load on the outputs, a power-up run over temperature and
+supply other than each corner's own, mismatch at ss_cold and ff_hot, noise
+of the outputs, and supply rejection were not run. The ``ng`` diode and the
+pair sit in different rows, so their offset is carried by the Monte Carlo
+run but not cancelled by the drawing. The cell measures 9898 µm² by its
+LVS figure, against the 8000 µm² target of the ribbon-tally architecture,
+section 4.4, mostly for the 51 µm by 80 µm resistor.

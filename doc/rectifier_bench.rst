@@ -7,7 +7,10 @@ Rectifier bench
 
 The bench drives the extracted ``rectifier`` (ten ``rectifier_stage`` cells,
 R+C extraction by Magic through ``signoff``) at 900 MHz from a 50 Ω source,
-holds ``dchg`` at 0 V and takes ``vb`` from a bench source at 0.25 V. The
+holds ``dchg`` at 0 V and takes ``vb`` from the extracted ``bias`` cell,
+whose replica sets it at each corner (Bias, section 1). The bias is fed
+from the corner's supply, its current outputs are held at half the supply
+and ``burst`` is low. The
 comparator input network that the ribbon-tally architecture, section 7.1,
 puts on ``out`` is not built yet, so the output carries only its own hold
 capacitor. Each power runs for 360 RF cycles (400 ns). The time step is
@@ -67,62 +70,59 @@ step halved, and fails when the slope moves by more than 2 %.
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/rssi.toml -j 2`` (post
+The figures below come from ``signoff run signoff/rssi.toml -j 4`` (post
 logs under ``build/signoff/rssi/spec/rectifier/``) for the extracted
-netlist, and from ``signoff sim signoff/rssi.toml rectifier --schematic
---corner C`` for the schematic, both with the redrawn stage of section 4.
+netlist, with ``vb`` from the extracted bias. The earlier rows, with ``vb``
+from a bench source at 0.25 V, are from the same command before the bias
+was built.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Netlist
+     - V_b
      - S at -25 dBm (V/s)
      - S at -35 dBm (V/s)
      - λ at -25 dBm (1/µs)
-     - Gate share, least (%)
    * - tt
-     - extracted
+     - bias, 211.4 mV
+     - 338.7
+     - 31.05
+     - 0.103
+   * - ss_cold
+     - bias, 368.0 mV
+     - 236.9
+     - 21.41
+     - 0.061
+   * - ff_hot
+     - bias, 79.6 mV
+     - 536.3
+     - 50.11
+     - 0.108
+   * - tt
+     - 0.25 V
      - 893.9
      - 83.30
      - 0.176
-     - 96.19
-   * - tt
-     - schematic
-     - 1104.5
-     - 101.81
-     - 0.164
-     - 97.71
    * - ss_cold
-     - extracted
+     - 0.25 V
      - 4.48
      - no slope
      -
-     - 96.70
-   * - ss_cold
-     - schematic
-     - 5.69
-     - no slope
-     -
-     - 98.08
    * - ff_hot
-     - extracted
+     - 0.25 V
      - no slope
      - no slope
      -
-     - 95.51
 
-The gate share holds at or above 95 % at every corner, and the row
-``rectifier_gate_share`` passes. The small-signal ``rectifier_coupling``
-bench, a second simulation of the same figure, gives 96.66 %, 96.87 % and
-96.20 % at tt, ss_cold and ff_hot, within 0.7 points of the transient.
-
-With V_b at 0.25 V the corners other than tt barely settle. At ss_cold the
-rectifier barely rectifies, and at -35 dBm the two halves give 0.429 V/s
-and 0.454 V/s. At ff_hot the devices conduct so well that the output
-leaves the single charging curve within the run (16 740 V/s and
-13 520 V/s at -25 dBm). Both corners wait for the bias block, which sets
-V_b from a replica of the reference current.
+With V_b from the replica every corner settles at both powers, and the
+slopes at -25 dBm lie within a factor of 2.3 of each other, where a fixed
+0.25 V spread them over more than three decades. The local slope of
+ln(S) is 0.239, 0.240 and 0.237 per dB at tt, ss_cold and ff_hot, so the
+corners spread by 3.42 dB of input at -25 dBm (``make spread``, from the
+same run), well inside the 9 dB that the trim of the ribbon-tally
+architecture, section 4.2, covers. The gate share holds at or above 95 %
+at every corner.
 
 The convergence check gives 0.11 % at -25 dBm (893.9 V/s against
 892.9 V/s) and 0.28 % at -35 dBm (83.30 V/s against 83.53 V/s), and the
@@ -405,7 +405,8 @@ about 1 TΩ. The characteristic deck runs at a gmin of 1e-30.
 ==========
 
 The comparator load on ``out``, mismatch samples, powers other than -25 dBm
-and -35 dBm for the slope, the convergence check at ss_cold and ff_hot, the
-extracted netlist with a corner-dependent V_b, and the balanced
-pseudo-resistor inside the stage were not run. The gate offsets hold no
+and -35 dBm for the slope, the convergence check at ss_cold and ff_hot, and
+the balanced pseudo-resistor inside the stage were not run. The gate-offset
+and small-signal coupling benches still hold ``vb`` at 0.25 V from a bench
+source. The gate offsets hold no
 mismatch, and the swing runs of the gate-offset bench start discharged.
