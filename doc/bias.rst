@@ -284,7 +284,7 @@ floats, ``kick`` stays high and the injector runs without end. On the
 schematic at ss_cold, -40 °C and 1.62 V the bias then draws 88 nA, and on
 the extracted cell at ss_cold, -40 °C and 1.8 V it draws 61 µA, against its
 share of 14.26 nW. It is entered as a ``[[fault]]`` against the row
-``bias_power``. The entries against the specification's standby and
+``bias_power``, and ``signoff run signoff/rssi.toml -j 4`` caught it. The entries against the specification's standby and
 temperature rows stay in ``signoff/pending`` until those benches exist.
 
 7. Not run

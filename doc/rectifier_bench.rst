@@ -124,12 +124,14 @@ same run), well inside the 9 dB that the trim of the ribbon-tally
 architecture, section 4.2, covers. The gate share holds at or above 95 %
 at every corner.
 
-The convergence check gives 0.11 % at -25 dBm (893.9 V/s against
-892.9 V/s) and 0.28 % at -35 dBm (83.30 V/s against 83.53 V/s), and the
-centred pump levels move by 0.65 µV and 0.09 µV. These are the scatters at
-the settings of every RF comparison that the benches make, all at tt. A
-bound of 2 % is seven times the larger scatter. The earlier bench, started
-cold and read from the first third, gave 0.44 % at -25 dBm.
+The convergence check, with ``vb`` from the bias, gives 0.36 % at -25 dBm
+(338.7 V/s against 337.5 V/s) and 1.29 % at -35 dBm (31.05 V/s against
+31.45 V/s) from the same run, and the centred pump levels move by
+0.064 µV and 0.089 µV. These are the scatters at the settings of every RF
+comparison that the benches make, all at tt, and both lie under the 2 %
+bound. With ``vb`` at 0.25 V the same check gave 0.11 % and 0.28 %. The
+earlier bench, started cold and read from the first third, gave 0.44 % at
+-25 dBm.
 
 The warm start raised the slopes. On the stage as first drawn it gave
 670.0 V/s and 63.30 V/s at tt, against 507.8 V/s and 47.14 V/s started
