@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..blocks.bias import STARTING
-from .gate_offset import read_columns, simulate
+from .gate_offset import read_columns, signoff_inputs, simulate
 from .rectifier import MeasureError
 
 CELL         = "bias"
@@ -483,10 +483,7 @@ def main(argv=None):
         # run
         kind = arguments.kind
         if not arguments.measure_only:
-            header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-            for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-                if not path or not Path(path).is_file():
-                    raise MeasureError(f"${name} names no file, so there is nothing to simulate")
+            header, netlist = signoff_inputs()
             simulate_bench(arguments.kind, arguments.folder, header, netlist)
             if fell_back(arguments.kind, arguments.folder):
                 print(f"bias bench: note: no operating point at the deck's gmin; run again with {RETRY_OPTIONS}",

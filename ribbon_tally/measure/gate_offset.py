@@ -415,6 +415,15 @@ def simulate(folder, name, deck):
 # Command
 # ------------------------------------------------------------------
 
+def signoff_inputs():
+    """The header and netlist that signoff gives a command bench, each an existing file."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise MeasureError(f"${name} names no file, so there is nothing to simulate")
+    return header, netlist
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ribbon_tally.measure.gate_offset",
                                      description="Print the DC current that RF drives into the rectifier's gates "
@@ -432,10 +441,7 @@ def main(argv=None):
             raise MeasureError("SIGNOFF_DIR is not set and no --folder was given, so the run folder is unknown")
         # runs
         if not arguments.measure_only:
-            header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-            for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-                if not path or not Path(path).is_file():
-                    raise MeasureError(f"${name} names no file, so there is nothing to simulate")
+            header, netlist = signoff_inputs()
             simulate(arguments.folder, "gate_swing", swing_deck(header, netlist, arguments.powers, arguments.cycles))
             simulate(arguments.folder, "characteristic", characteristic_deck(header))
 
