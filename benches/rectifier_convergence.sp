@@ -7,6 +7,11 @@ rectifier convergence bench
 
 .options reltol=1e-5 abstol=1e-16 chgtol=1e-18
 
+* The output moves by about 100 uV in a run. At the default vntol of 1 uV
+* its curve carried errors of a few hundred nanovolts, which put the fitted
+* decay rate at tt 70 % above its value at 1 nV, so vntol is set to 1 nV.
+.options vntol=1e-9
+
 * KLU factors the extracted R+C netlist four times faster than the
 * default sparse solver, whose fill-in grows with the vss mesh.
 .options klu
@@ -78,8 +83,8 @@ let hold9  = v(xdut.s9)
 wrdata rectifier_m25dbm_normal.txt output pump1 gate1 hold1 pump10 gate10 hold9
 rusage time
 
-* -25 dBm, reltol and maximum step halved
-option reltol=5e-6
+* -25 dBm, reltol, vntol and maximum step halved
+option reltol=5e-6 vntol=5e-10
 tran 11.1111p 400n 0 11.1111p
 let bias_vb_m25dbm_tight_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m25dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
@@ -100,7 +105,7 @@ rusage time
 
 * -35 dBm, normal
 * reset reads the circuit again with the new power and its warm start,
-* restores the deck's reltol and forgets the save list.
+* restores the deck's reltol and vntol and forgets the save list.
 alterparam power_dbm = -35
 reset
 if warm_known = 0
@@ -126,8 +131,8 @@ let hold9  = v(xdut.s9)
 wrdata rectifier_m35dbm_normal.txt output pump1 gate1 hold1 pump10 gate10 hold9
 rusage time
 
-* -35 dBm, reltol and maximum step halved
-option reltol=5e-6
+* -35 dBm, reltol, vntol and maximum step halved
+option reltol=5e-6 vntol=5e-10
 tran 11.1111p 400n 0 11.1111p
 let bias_vb_m35dbm_tight_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m35dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])

@@ -15,7 +15,9 @@ comparator input network that the ribbon-tally architecture, section 7.1,
 puts on ``out`` is not built yet, so the output carries only its own hold
 capacitor. Each power runs for 360 RF cycles (400 ns). The time step is
 capped at a fiftieth of the RF period, and the tolerances are
-reltol = 1e-5, abstol = 1e-16 and chgtol = 1e-18.
+reltol = 1e-5, abstol = 1e-16, chgtol = 1e-18 and vntol = 1e-9. The output
+rises by only about 100 µV in a run, and at ngspice's default vntol of
+1 µV its curve carried solver errors of a few hundred nanovolts.
 
 The pump nodes take microseconds to settle from the discharged state,
 longer than a run, so each run starts warm. The hold nodes start
@@ -32,7 +34,7 @@ and 0.125 mV at -35 dBm.
 
 The decks are ``benches/rectifier.sp`` (-25 dBm and -35 dBm) and
 ``benches/rectifier_convergence.sp`` (each power twice, the second time
-with reltol and the maximum step halved). The rectifier bench saves the
+with reltol, vntol and the maximum step halved). The rectifier bench saves the
 output, the pump node and the gate of M2 of stages 1 and 10, and the
 outputs of stages 1 and 9.
 
@@ -64,17 +66,17 @@ stages 1 and 10 over both powers. A run that gives no slope still prints
 its swings and shares, and prints which figures it could not measure, so a
 row that reads a missing figure fails.
 
-The convergence check reruns both powers at tt with reltol and the maximum
-step halved, and fails when the slope moves by more than 2 %.
+The convergence check reruns both powers at tt with reltol, vntol and the
+maximum step halved, and fails when the slope moves by more than 2 %.
 
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/rssi.toml -j 4`` (post
+The figures below come from ``signoff run signoff/rssi.toml -j 6`` (post
 logs under ``build/signoff/rssi/spec/rectifier/``) for the extracted
-netlist, with ``vb`` from the extracted bias. The earlier rows, with ``vb``
-from a bench source at 0.25 V, are from the same command before the bias
-was built.
+netlist, with ``vb`` from the extracted bias and vntol at 1 nV. The earlier
+rows, with ``vb`` from a bench source at 0.25 V, are from the same command
+before the bias was built, at the default vntol.
 
 .. list-table::
    :header-rows: 1
@@ -86,19 +88,19 @@ was built.
      - λ at -25 dBm (1/µs)
    * - tt
      - bias, 211.4 mV
-     - 338.7
-     - 31.05
-     - 0.103
+     - 336.4
+     - 31.11
+     - 0.058
    * - ss_cold
      - bias, 368.0 mV
-     - 236.9
-     - 21.41
-     - 0.061
+     - 235.3
+     - 21.39
+     - 0.032
    * - ff_hot
      - bias, 79.6 mV
-     - 536.3
-     - 50.11
-     - 0.108
+     - 537.4
+     - 50.06
+     - 0.110
    * - tt
      - 0.25 V
      - 893.9
@@ -118,18 +120,28 @@ was built.
 With V_b from the replica every corner settles at both powers, and the
 slopes at -25 dBm lie within a factor of 2.3 of each other, where a fixed
 0.25 V spread them over more than three decades. The local slope of
-ln(S) is 0.239, 0.240 and 0.237 per dB at tt, ss_cold and ff_hot, so the
-corners spread by 3.42 dB of input at -25 dBm (``make spread``, from the
+ln(S) is 0.238, 0.240 and 0.237 per dB at tt, ss_cold and ff_hot, so the
+corners spread by 3.46 dB of input at -25 dBm (``make spread``, from the
 same run), well inside the 9 dB that the trim of the ribbon-tally
 architecture, section 4.2, covers. The gate share holds at or above 95 %
 at every corner.
 
-The convergence check, with ``vb`` from the bias, gives 0.36 % at -25 dBm
-(338.7 V/s against 337.5 V/s) and 1.29 % at -35 dBm (31.05 V/s against
-31.45 V/s) from the same run, and the centred pump levels move by
-0.064 µV and 0.089 µV. These are the scatters at the settings of every RF
+The convergence check, with ``vb`` from the bias, gives 0.07 % at -25 dBm
+(336.4 V/s against 336.6 V/s) and 0.22 % at -35 dBm (31.11 V/s against
+31.17 V/s) from the same run, and the centred pump levels move by
+0.017 µV and 0.054 µV. These are the scatters at the settings of every RF
 comparison that the benches make, all at tt, and both lie under the 2 %
-bound. With ``vb`` at 0.25 V the same check gave 0.11 % and 0.28 %. The
+bound. The two halves of every run's span agree within 0.3 %.
+
+At the default vntol the same bench gave 338.1 V/s at tt and -25 dBm with
+λ = 0.099 per µs, and the run with reltol and the step halved failed the
+settling rule, its halves giving 337.3 V/s and 330.4 V/s (2.09 %). The two
+runs' outputs differed by up to 67 nV, which is as large as the curvature
+that each half's fit reads, so the decay rate and with it each half's
+initial slope followed the solver's error. At 1 nV the slope moved by
+0.5 % and λ by 40 %, and the halves of the tightened run agree within
+0.03 %. These runs were made on copies of the sign-off run's deck outside
+the repository. With ``vb`` at 0.25 V the same check gave 0.11 % and 0.28 %. The
 earlier bench, started cold and read from the first third, gave 0.44 % at
 -25 dBm.
 
@@ -144,7 +156,8 @@ The architecture's starting measurement gives +760 V/s at tt, -25 dBm, for
 a bare rectifier whose gates sit 0.25 V above their anodes. Under this
 bench, warm-started with the levels of tt, the same bare circuit
 (``benches/bare_rectifier.spice``, run by ``make compare-bare``) gives
-S = 1194.8 V/s at -25 dBm and 107.2 V/s at -35 dBm. Started cold it gave
+S = 1196.9 V/s at -25 dBm and 107.6 V/s at -35 dBm. The rest of this
+section, and its diagnostic runs, used the default vntol. Started cold it gave
 983.6 V/s, whose curve reaches 760 V/s about 2.5 µs after RF starts, so the
 architecture's figure was read later on the same curve. The schematic of
 ``rectifier_stage`` gives 7.6 % less than the bare circuit, because its
@@ -225,9 +238,13 @@ so the figures are good to about 20 %.
      - 190
      - 149
    * - extracted, redrawn
-     - this bench, ``signoff run signoff/rssi.toml -j 2``
+     - this bench, ``vb`` at 0.25 V, ``signoff run signoff/rssi.toml -j 2``
      - 246
      - 157
+   * - extracted, redrawn, with the bias
+     - this bench, vntol at 1 nV, ``signoff run signoff/rssi.toml -j 6``
+     - 745
+     - 498
    * - schematic
      - this bench
      - 41

@@ -384,3 +384,40 @@ def test_post_without_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post(["--cycles", str(CYCLES), "-25"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Deck tolerances
+# ------------------------------------------------------------------
+
+BENCHES = Path(__file__).parents[1] / "benches"
+RF_OPTIONS = {"reltol": 1e-5, "abstol": 1e-16, "chgtol": 1e-18, "vntol": 1e-9}
+
+
+def deck_options(text):
+    """Values of the .options lines of a deck, in the order they stand."""
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".options"):
+            for word in line.split()[1:]:
+                if "=" in word:
+                    name, value = word.split("=", 1)
+                    found[name.lower()] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("deck", ["rectifier.sp", "rectifier_convergence.sp"])
+def test_rf_decks_set_every_tolerance(deck):
+    options = deck_options((BENCHES / deck).read_text())
+    assert {name: options.get(name) for name in RF_OPTIONS} == RF_OPTIONS
+
+
+def test_tight_runs_halve_reltol_and_vntol():
+    lines = [line.split() for line in (BENCHES / "rectifier_convergence.sp").read_text().splitlines()
+             if line.startswith("option ")]
+    assert lines == [["option", "reltol=5e-6", "vntol=5e-10"]] * 2
+
+
+def test_deck_without_vntol_is_caught():
+    text = (BENCHES / "rectifier.sp").read_text().replace(".options vntol=1e-9", "")
+    assert deck_options(text).get("vntol") is None

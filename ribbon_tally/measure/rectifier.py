@@ -354,7 +354,7 @@ def figures(folder, powers, cycles):
 
 
 def convergence_figures(folder, powers, cycles):
-    """Slope change with reltol and the maximum step halved, and the pump levels' change, at each power."""
+    """Slope change with reltol, vntol and the maximum step halved, and the pump levels' change, at each power."""
     found = {}
     for dbm in powers:
         tag = power_tag(dbm)
