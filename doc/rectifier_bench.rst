@@ -131,19 +131,20 @@ The convergence check, with ``vb`` from the bias, gives 0.07 % at -25 dBm
 31.17 V/s) from the same run, and the centred pump levels move by
 0.017 µV and 0.054 µV. These are the scatters at the settings of every RF
 comparison that the benches make, all at tt, and both lie under the 2 %
-bound. The two halves of every run's span agree within 0.3 %.
+bound. The post's two half-span fits, applied again to the same
+waveforms, agree within 0.3 % in every run. With ``vb`` at 0.25 V the same
+check gave 0.11 % and 0.28 %. The earlier bench, started cold and read
+from the first third, gave 0.44 % at -25 dBm.
 
-At the default vntol the same bench gave 338.1 V/s at tt and -25 dBm with
-λ = 0.099 per µs, and the run with reltol and the step halved failed the
-settling rule, its halves giving 337.3 V/s and 330.4 V/s (2.09 %). The two
-runs' outputs differed by up to 67 nV, which is as large as the curvature
-that each half's fit reads, so the decay rate and with it each half's
-initial slope followed the solver's error. At 1 nV the slope moved by
-0.5 % and λ by 40 %, and the halves of the tightened run agree within
-0.03 %. These runs were made on copies of the sign-off run's deck outside
-the repository. With ``vb`` at 0.25 V the same check gave 0.11 % and 0.28 %. The
-earlier bench, started cold and read from the first third, gave 0.44 % at
--25 dBm.
+At the default vntol, ``.ci/run`` on a clean clone gave 338.1 V/s at tt
+and -25 dBm with λ = 0.099 per µs, and its run with reltol and the step halved
+failed the settling rule, the halves giving 337.3 V/s and 330.4 V/s
+(2.09 %). The two runs' outputs differed by up to 67 nV, as much as the
+curvature that each half's fit reads, so the decay rate fitted in each half
+and with it each half's initial slope followed the solver's error. Copies
+of that run's deck with vntol at 1 nV, run outside the repository, moved
+the slope by 0.5 % and λ by 40 %, and brought the halves of the tightened
+run within 0.04 %.
 
 The warm start raised the slopes. On the stage as first drawn it gave
 670.0 V/s and 63.30 V/s at tt, against 507.8 V/s and 47.14 V/s started
@@ -156,10 +157,12 @@ The architecture's starting measurement gives +760 V/s at tt, -25 dBm, for
 a bare rectifier whose gates sit 0.25 V above their anodes. Under this
 bench, warm-started with the levels of tt, the same bare circuit
 (``benches/bare_rectifier.spice``, run by ``make compare-bare``) gives
-S = 1196.9 V/s at -25 dBm and 107.6 V/s at -35 dBm. The rest of this
-section, and its diagnostic runs, used the default vntol. Started cold it gave
-983.6 V/s, whose curve reaches 760 V/s about 2.5 µs after RF starts, so the
-architecture's figure was read later on the same curve. The schematic of
+S = 1196.9 V/s at -25 dBm and 107.6 V/s at -35 dBm, and gave 1194.8 V/s
+and 107.2 V/s at the default vntol. The rest of this section and its
+diagnostic runs used the default vntol, and it compares with 1194.8 V/s.
+Started cold the bare circuit gave 983.6 V/s, whose curve reaches 760 V/s
+about 2.5 µs after RF starts, so the architecture's figure was read later
+on the same curve. The schematic of
 ``rectifier_stage`` gives 7.6 % less than the bare circuit, because its
 gate capacitors let each gate follow its anode only in part.
 
