@@ -253,6 +253,11 @@ so the figures are good to about 20 %.
      - 41
      - 37
 
+The convergence bench's four runs took 298 s, 713 s, 189 s and 469 s in
+the ``-j 6`` run, about 28 minutes together, which is near the default
+30-minute time-out of a run. On two shared cores the run passed it, so its
+time-out is set to 60 minutes and it is the first bench to start.
+
 The first two rows come from ``signoff sim signoff/rssi.toml rectifier
 --corner tt -j 1`` on each drawing, run one after the other. The first
 drawing's extracted netlist held 3177 resistors, 2591 of them on vss, and
