@@ -83,7 +83,7 @@ compare-bare: build
 	tail -n +2 benches/rectifier.sp >> build/compare/run.sp
 	printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' > build/compare/.spiceinit
 	cd build/compare && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) -m ribbon_tally.measure.rectifier --folder build/compare --cycles 360 -25 -35
+	$(PYTHON) -m ribbon_tally.measure.rectifier --folder build/compare --cycles 240 -25 -35
 
 # ------------------------------------------------------------------
 # Rectifier and timing model

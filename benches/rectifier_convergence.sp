@@ -3,7 +3,7 @@ rectifier convergence bench
 * rectifier_convergence.sp   rectifier bench with tightened steps
 * ------------------------------------------------------------------
 *
-* post: python3 -m ribbon_tally.measure.rectifier --convergence --cycles 360 -25 -35
+* post: python3 -m ribbon_tally.measure.rectifier --convergence --cycles 240 -25 -35
 
 .options reltol=1e-5 abstol=1e-16 chgtol=1e-18
 
@@ -65,7 +65,7 @@ if warm_known = 0
   quit
 end
 save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9) v(vb) v(vdd) v(xbias.pg)
-tran 22.2222p 400n 0 22.2222p
+tran 22.2222p 266.7n 0 22.2222p
 let bias_vb_m25dbm_normal_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m25dbm_normal_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
 print bias_vb_m25dbm_normal_mv bias_headroom_m25dbm_normal_mv
@@ -85,7 +85,7 @@ rusage time
 
 * -25 dBm, reltol, vntol and maximum step halved
 option reltol=5e-6 vntol=5e-10
-tran 11.1111p 400n 0 11.1111p
+tran 11.1111p 266.7n 0 11.1111p
 let bias_vb_m25dbm_tight_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m25dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
 print bias_vb_m25dbm_tight_mv bias_headroom_m25dbm_tight_mv
@@ -113,7 +113,7 @@ if warm_known = 0
   quit
 end
 save v(out) v(xdut.x1.pump) v(xdut.x1.gd) v(xdut.s1) v(xdut.x10.pump) v(xdut.x10.gd) v(xdut.s9) v(vb) v(vdd) v(xbias.pg)
-tran 22.2222p 400n 0 22.2222p
+tran 22.2222p 266.7n 0 22.2222p
 let bias_vb_m35dbm_normal_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m35dbm_normal_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
 print bias_vb_m35dbm_normal_mv bias_headroom_m35dbm_normal_mv
@@ -133,7 +133,7 @@ rusage time
 
 * -35 dBm, reltol, vntol and maximum step halved
 option reltol=5e-6 vntol=5e-10
-tran 11.1111p 400n 0 11.1111p
+tran 11.1111p 266.7n 0 11.1111p
 let bias_vb_m35dbm_tight_mv       = 1e3 * v(vb)[0]
 let bias_headroom_m35dbm_tight_mv = 1e3 * (v(vdd)[0] - v(xbias.pg)[0])
 print bias_vb_m35dbm_tight_mv bias_headroom_m35dbm_tight_mv
