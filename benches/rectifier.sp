@@ -69,10 +69,9 @@ set numdgt=12
 * corners, and near vdd at its zero-current point. A run that starts there
 * stops before it writes its waveform, so no row reads an unbiased rectifier.
 
-* Each run is 240 RF cycles. With vntol at 1 nV the halves of a 360-cycle
-* run agreed within 0.3 %, and the shorter run keeps CI within its hour.
-* Without tmax, ngspice caps the step at tstep, so both are a fiftieth of
-* the period.
+* Each run is 240 RF cycles, cut from 360 to save CPU time. The saving is
+* small, because the first 100 ns take most of a run's steps. Without tmax,
+* ngspice caps the step at tstep, so both are a fiftieth of the period.
 * -25 dBm
 if warm_known = 0
   echo Error: the warm start holds no pump levels for this vdd and power

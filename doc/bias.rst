@@ -270,7 +270,8 @@ are 336.4 V/s and 31.11 V/s at tt, 235.3 V/s and 21.39 V/s at ss_cold,
 and 537.4 V/s and 50.06 V/s at ff_hot, at -25 dBm and -35 dBm. Every
 corner settles at both powers. The corners spread by 3.46 dB of input at
 -25 dBm (``make spread``), inside the 9 dB of trim. With the bias in the
-deck, one microsecond of RF costs about 745 CPU seconds at -25 dBm at tt,
+deck, one microsecond of RF costs about 745 CPU seconds at -25 dBm at tt
+over runs of 360 cycles,
 against 246 s with a bench source, because the bias adds 155 devices to
 the 120 of the rectifier.
 

@@ -210,7 +210,7 @@ discharged) and its output was fitted exactly as the bench fits its run,
 from cycle 36. The results (``make model``, ``build/model/compare.txt``)
 are listed below against the bench figures of the rectifier bench report,
 section 3, both with the redrawn stage. Those bench runs used ngspice's
-default vntol of 1 µV. The bench now sets 1 nV, which moved S at tt,
+default vntol of 1 µV and 360 cycles. The bench now sets 1 nV, which moved S at tt,
 -25 dBm, by 0.5 % with V_b from the bias. That is a tenth of the gaps
 listed below, and the comparison was not rerun.
 

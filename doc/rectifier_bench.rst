@@ -13,7 +13,7 @@ from the corner's supply, its current outputs are held at half the supply
 and ``burst`` is low. The
 comparator input network that the ribbon-tally architecture, section 7.1,
 puts on ``out`` is not built yet, so the output carries only its own hold
-capacitor. Each power runs for 360 RF cycles (400 ns). The time step is
+capacitor. Each power runs for 240 RF cycles (266.7 ns). The time step is
 capped at a fiftieth of the RF period, and the tolerances are
 reltol = 1e-5, abstol = 1e-16, chgtol = 1e-18 and vntol = 1e-9. The output
 rises by only about 100 µV in a run, and at ngspice's default vntol of
@@ -45,7 +45,7 @@ The output never ramps at a constant rate. As it rises, the biased devices
 also conduct backwards, so the output follows a charging curve whose slope
 falls from the first cycle on. The post script
 (``ribbon_tally.measure.rectifier``) therefore averages the output over each
-whole RF cycle, reads the run from cycle 36 (a tenth of it, past the step
+whole RF cycle, reads the run from cycle 24 (a tenth of it, past the step
 that the start of RF leaves in the first cycle), and fits
 a + S·(1 − e^(−λt))/λ. S is the slope at the start of charging and λ its
 decay rate. The two halves of the span read must give the same S within
@@ -74,9 +74,10 @@ maximum step halved, and fails when the slope moves by more than 2 %.
 
 The figures below come from ``signoff run signoff/rssi.toml -j 6`` (post
 logs under ``build/signoff/rssi/spec/rectifier/``) for the extracted
-netlist, with ``vb`` from the extracted bias and vntol at 1 nV. The earlier
-rows, with ``vb`` from a bench source at 0.25 V, are from the same command
-before the bias was built, at the default vntol.
+netlist, with ``vb`` from the extracted bias, vntol at 1 nV and runs of 240
+cycles. The earlier rows, with ``vb`` from a bench source at 0.25 V, are
+from the same command before the bias was built, at the default vntol and
+with runs of 360 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,7 @@ before the bias was built, at the default vntol.
      - bias, 211.4 mV
      - 336.4
      - 31.11
-     - 0.058
+     - 0.060
    * - ss_cold
      - bias, 368.0 mV
      - 235.3
@@ -126,13 +127,15 @@ same run), well inside the 9 dB that the trim of the ribbon-tally
 architecture, section 4.2, covers. The gate share holds at or above 95 %
 at every corner.
 
-The convergence check, with ``vb`` from the bias, gives 0.07 % at -25 dBm
-(336.4 V/s against 336.6 V/s) and 0.22 % at -35 dBm (31.11 V/s against
+The convergence check, with ``vb`` from the bias, gives 0.05 % at -25 dBm
+(336.4 V/s against 336.6 V/s) and 0.17 % at -35 dBm (31.11 V/s against
 31.17 V/s) from the same run, and the centred pump levels move by
-0.017 µV and 0.054 µV. These are the scatters at the settings of every RF
+0.008 µV and 0.058 µV. These are the scatters at the settings of every RF
 comparison that the benches make, all at tt, and both lie under the 2 %
 bound. The post's two half-span fits, applied again to the same
-waveforms, agree within 0.3 % in every run. With ``vb`` at 0.25 V the same
+waveforms, agree within 0.15 % in every run. Runs of 360 cycles at vntol
+1 nV, the ``-j 6`` run of the previous commit, gave the same slopes within
+0.03 %, and their halves agreed within 0.3 %. With ``vb`` at 0.25 V the same
 check gave 0.11 % and 0.28 %. The earlier bench, started cold and read
 from the first third, gave 0.44 % at -25 dBm.
 
@@ -157,8 +160,8 @@ The architecture's starting measurement gives +760 V/s at tt, -25 dBm, for
 a bare rectifier whose gates sit 0.25 V above their anodes. Under this
 bench, warm-started with the levels of tt, the same bare circuit
 (``benches/bare_rectifier.spice``, run by ``make compare-bare``) gives
-S = 1196.9 V/s at -25 dBm and 107.6 V/s at -35 dBm, and gave 1194.8 V/s
-and 107.2 V/s at the default vntol. The rest of this section and its
+S = 1197.6 V/s at -25 dBm and 107.6 V/s at -35 dBm over 240 cycles, and
+gave 1194.8 V/s and 107.2 V/s at the default vntol over 360 cycles. The rest of this section and its
 diagnostic runs used the default vntol, and it compares with 1194.8 V/s.
 Started cold the bare circuit gave 983.6 V/s, whose curve reaches 760 V/s
 about 2.5 µs after RF starts, so the architecture's figure was read later
@@ -245,7 +248,7 @@ so the figures are good to about 20 %.
      - 246
      - 157
    * - extracted, redrawn, with the bias
-     - this bench, vntol at 1 nV, ``signoff run signoff/rssi.toml -j 6``
+     - this bench, vntol at 1 nV, 360 cycles, ``signoff run signoff/rssi.toml -j 6``
      - 745
      - 498
    * - schematic
@@ -253,10 +256,13 @@ so the figures are good to about 20 %.
      - 41
      - 37
 
-The convergence bench's four runs took 298 s, 713 s, 189 s and 469 s in
-the ``-j 6`` run, about 28 minutes together, which is near the default
-30-minute time-out of a run. On two shared cores the run passed it, so its
-time-out is set to 60 minutes and it is the first bench to start.
+The convergence bench's four runs of 360 cycles took 298 s, 713 s, 189 s
+and 469 s in a ``-j 6`` run, about 28 minutes together, which is near the
+default 30-minute time-out of a run. On two shared cores the run passed
+it, so its time-out is set to 60 minutes and its rows come first, which
+starts it first. Runs of 240 cycles took 277 s, 743 s, 159 s and 398 s
+with eight jobs on the machine, so the shorter run saves little: the
+first 100 ns, where the RF starts, take most of the steps.
 
 The first two rows come from ``signoff sim signoff/rssi.toml rectifier
 --corner tt -j 1`` on each drawing, run one after the other. The first
