@@ -9,9 +9,9 @@ rectifier bench
 * current, and default tolerances give a slope of the wrong sign.
 .options reltol=1e-5 abstol=1e-16 chgtol=1e-18
 
-* The output moves by about 100 uV in a run. At the default vntol of 1 uV
-* its curve carried errors of a few hundred nanovolts, which put the fitted
-* decay rate at tt 70 % above its value at 1 nV, so vntol is set to 1 nV.
+* The output moves by only about 100 uV in a run. Set vntol to 1 nV,
+* because at the default 1 uV the solver's error on that curve sets the
+* fitted decay rate.
 .options vntol=1e-9
 
 * KLU factors the extracted R+C netlist four times faster than the
@@ -69,9 +69,8 @@ set numdgt=12
 * corners, and near vdd at its zero-current point. A run that starts there
 * stops before it writes its waveform, so no row reads an unbiased rectifier.
 
-* Each run is 240 RF cycles, cut from 360 to save CPU time. The saving is
-* small, because the first 100 ns take most of a run's steps. Without tmax,
-* ngspice caps the step at tstep, so both are a fiftieth of the period.
+* Each run is 240 RF cycles. Without tmax, ngspice caps the step at
+* tstep, so both are a fiftieth of the period.
 * -25 dBm
 if warm_known = 0
   echo Error: the warm start holds no pump levels for this vdd and power

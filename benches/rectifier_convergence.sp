@@ -5,12 +5,7 @@ rectifier convergence bench
 *
 * post: python3 -m ribbon_tally.measure.rectifier --convergence --cycles 240 -25 -35
 
-.options reltol=1e-5 abstol=1e-16 chgtol=1e-18
-
-* The output moves by about 100 uV in a run. At the default vntol of 1 uV
-* its curve carried errors of a few hundred nanovolts, which put the fitted
-* decay rate at tt 70 % above its value at 1 nV, so vntol is set to 1 nV.
-.options vntol=1e-9
+.options reltol=1e-5 abstol=1e-16 chgtol=1e-18 vntol=1e-9
 
 * KLU factors the extracted R+C netlist four times faster than the
 * default sparse solver, whose fill-in grows with the vss mesh.

@@ -133,9 +133,9 @@ The convergence check, with ``vb`` from the bias, gives 0.05 % at -25 dBm
 0.008 µV and 0.058 µV. These are the scatters at the settings of every RF
 comparison that the benches make, all at tt, and both lie under the 2 %
 bound. The post's two half-span fits, applied again to the same
-waveforms, agree within 0.15 % in every run. Runs of 360 cycles at vntol
-1 nV, the ``-j 6`` run of the previous commit, gave the same slopes within
-0.03 %, and their halves agreed within 0.3 %. With ``vb`` at 0.25 V the same
+waveforms, agree within 0.15 % in every run. An earlier run of the same
+command with runs of 360 cycles at vntol 1 nV gave the same slopes within
+0.03 %, and its halves agreed within 0.3 %. With ``vb`` at 0.25 V the same
 check gave 0.11 % and 0.28 %. The earlier bench, started cold and read
 from the first third, gave 0.44 % at -25 dBm.
 
@@ -160,9 +160,10 @@ The architecture's starting measurement gives +760 V/s at tt, -25 dBm, for
 a bare rectifier whose gates sit 0.25 V above their anodes. Under this
 bench, warm-started with the levels of tt, the same bare circuit
 (``benches/bare_rectifier.spice``, run by ``make compare-bare``) gives
-S = 1197.6 V/s at -25 dBm and 107.6 V/s at -35 dBm over 240 cycles, and
-gave 1194.8 V/s and 107.2 V/s at the default vntol over 360 cycles. The rest of this section and its
-diagnostic runs used the default vntol, and it compares with 1194.8 V/s.
+S = 1197.6 V/s at -25 dBm and 107.6 V/s at -35 dBm over 240 cycles. At
+the default vntol over 360 cycles it gave 1194.8 V/s and 107.2 V/s. The
+rest of this section and its diagnostic runs used the default vntol, and
+it compares with 1194.8 V/s.
 Started cold the bare circuit gave 983.6 V/s, whose curve reaches 760 V/s
 about 2.5 µs after RF starts, so the architecture's figure was read later
 on the same curve. The schematic of
