@@ -7,7 +7,7 @@ VENV        ?= .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 
-.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi spread compare-bare model model-kit model-coupling warm-start clean
+.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi spread compare-bare model model-kit model-coupling warm-start gate-bound clean
 
 all: bench
 
@@ -90,11 +90,19 @@ compare-bare: build
 # ------------------------------------------------------------------
 
 MODEL_COUPLING := ribbon_tally/model/coupling_extracted.txt
+MODEL_BIAS     := build/model/kit_bias.toml
 
+# Measures the kit's averaged stage over gate offsets and its MIM corners
+# (about a minute on three cores), then compares and studies. The study
+# runs even when the comparison misses, so both show.
 model: $(VENV)/done
 	mkdir -p build/model
-	$(PYTHON) -m ribbon_tally.model.compare --extracted $(MODEL_COUPLING) | tee build/model/compare.txt
-	$(PYTHON) -m ribbon_tally.model.study --extracted $(MODEL_COUPLING)
+	$(PYTHON) -m ribbon_tally.model.characterise --bias $(MODEL_BIAS)
+	status=0; \
+	$(PYTHON) -m ribbon_tally.model.compare --extracted $(MODEL_COUPLING) --bias $(MODEL_BIAS) \
+	    --out build/model/compare.txt || status=1; \
+	$(PYTHON) -m ribbon_tally.model.study --extracted $(MODEL_COUPLING) --bias $(MODEL_BIAS) || status=1; \
+	exit $$status
 
 # Fits the device law to the kit and measures the schematic's coupling (about 9 minutes).
 model-kit: build
@@ -108,3 +116,10 @@ model-coupling: build
 # Writes the pump levels that start each RF run of the rectifier bench.
 warm-start: $(VENV)/done
 	$(PYTHON) -m ribbon_tally.model.warm_start --extracted $(MODEL_COUPLING) --out benches/rectifier_warm_start.spice
+
+# The gate error that moves the rate at -25 dBm by 0.2 dB of input, from the
+# model's sensitivity to the gates' DC at each locked corner.
+gate-bound: $(VENV)/done
+	mkdir -p build/model
+	test -f $(MODEL_BIAS) || $(PYTHON) -m ribbon_tally.model.characterise --bias $(MODEL_BIAS)
+	$(PYTHON) -m ribbon_tally.model.sensitivity

@@ -34,9 +34,10 @@ vsupply   vdd     0   {vdd}
 vmiddle   middle  0   {vdd / 2}
 vburst    burst   0   0
 
-* The comparator's current outputs and the boost line sit at mid-supply.
+* The comparator's current outputs and the boost line sit at mid-supply,
+* and the rectifier is enabled, its gate reset switches open.
 xbias vdd 0 vb middle middle middle middle burst bias
-xdut  rf out dchg vb 0 rectifier
+xdut  rf out dchg vb vdd 0 rectifier
 
 * The bias also has a zero-current operating point, so every operating
 * point starts from its live one. These tt levels reach the live point at

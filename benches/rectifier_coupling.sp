@@ -11,12 +11,13 @@ vrf     source  0   dc 0 ac 1
 rrf     source  rf  50
 vbias   vb      0   0.25
 vdchg   dchg    0   0
+ven     en      0   {vdd}
 
 * Test currents for the node capacitances, off during the RF run
 iout    0   out           dc 0 ac 0
 ipump   0   xdut.x5.pump  dc 0 ac 0
 
-xdut rf out dchg vb 0 rectifier
+xdut rf out dchg vb en 0 rectifier
 
 * ------------------------------------------------------------------
 * Runs

@@ -16,7 +16,9 @@ gives a hand check and a status for each of its cases. Findings 15 and 16
 come from the runs of the first vertical slice. Findings 17 to 22 are
 findings 15 to 20 of the Design review of the architecture, which it made of
 the revised plan by reading, hand calculation and short DC sweeps of
-nfet_01v8_lvt.
+nfet_01v8_lvt. Findings 23 and 24 are findings 21 and 22 of the Design
+review of the architecture, from the review of the landed rectifier and
+bias.
 
 Each row gives the failing case with its figures, the severity, the fix now
 in the plan or the reason there is none, and the test or run that covers the
@@ -330,6 +332,30 @@ The findings and their state are listed below.
        at tt, held between about 85 ns and 120 ns, with τ = 10 ms
        (Rectifier and timing model, section 7). The comparator bench's dead
        time and τ at three corners are not built yet.
+   * - 23
+     - The gates never reach V_b after power-up
+     - From every node at 0 V the gate pseudo-resistors pass only an off
+       current while the gates sit below ``vb``, and 1 ms after the supply
+       the gates of stage 1 sat at 4.5 mV to 9.9 mV against a ``vb`` of
+       79 mV to 367 mV. The rectifier is then close to diode-connected.
+     - Blocks the sensitivity row after every power-up.
+     - A pfet_01v8 reset switch beside each pseudo-resistor, sharing its gate
+       diffusion, carries the gate to ``vb`` while ``en`` is low, and the top
+       cell holds ``en`` low for 950 µs after the supply. Each block runs
+       once from all nodes at 0 V.
+     - The rectifier power-up bench and its row at every corner (Rectifier,
+       section 3). The row misses at ss_cold, where the switch is too weak.
+   * - 24
+     - The model understates the corners' spread
+     - With V_b from the extracted bias the model's slope at -25 dBm was 9 %
+       above the bench at tt, 26 % above it at ss_cold and 4 % below it at
+       ff_hot, so it spread the corners by 2.3 dB where the bench measures
+       3.46 dB, and a trim sized from it would be too narrow.
+     - Blocks the log conformance row through the trim range.
+     - The model is held within 10 % of the bench at every locked corner at
+       both powers, and the trim range is sized from the benches.
+     - The model's comparison at three corners (Rectifier and timing model,
+       section 5).
 
 3. Cases of the second review
 =============================

@@ -29,7 +29,10 @@ diffusion, with the source columns joined on a metal 1 bus below and the
 drain columns on one above. ``series`` draws fingers in series on one
 diffusion with a common gate, as in the rectifier's cascode discharge
 switch, and ``pseudo_resistor`` draws two fingers in series whose gates are
-tied to the diffusion between them. ``balanced_pseudo_resistor`` puts a
+tied to the diffusion between them. ``reset_pseudo_resistor`` adds a
+pfet_01v8 reset switch beside a pseudo-resistor, turned over so that its
+drain column is the pseudo-resistor's gate-end column, the two sharing that
+diffusion. ``balanced_pseudo_resistor`` puts a
 pfet_01v8 pseudo-resistor in parallel with its mirror image, each half in
 an n-tap ring of its own whose well is tied to that half's source end, so
 that its current is an odd function of the voltage across it (Rectifier

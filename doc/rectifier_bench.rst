@@ -7,7 +7,8 @@ Rectifier bench
 
 The bench drives the extracted ``rectifier`` (ten ``rectifier_stage`` cells,
 R+C extraction by Magic through ``signoff``) at 900 MHz from a 50 Ω source,
-holds ``dchg`` at 0 V and takes ``vb`` from the extracted ``bias`` cell,
+holds ``dchg`` at 0 V and ``en`` at the supply, so that the gate reset
+switches are open, and takes ``vb`` from the extracted ``bias`` cell,
 whose replica sets it at each corner (Bias, section 1). The bias is fed
 from the corner's supply, its current outputs are held at half the supply
 and ``burst`` is low. The
@@ -72,12 +73,15 @@ maximum step halved, and fails when the slope moves by more than 2 %.
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/rssi.toml -j 6`` (post
+The figures below come from ``signoff run signoff/rssi.toml -j 5`` (post
 logs under ``build/signoff/rssi/spec/rectifier/``) for the extracted
-netlist, with ``vb`` from the extracted bias, vntol at 1 nV and runs of 240
-cycles. The earlier rows, with ``vb`` from a bench source at 0.25 V, are
-from the same command before the bias was built, at the default vntol and
-with runs of 360 cycles.
+netlist of the present stage, with its gate reset switches (Rectifier,
+section 1), ``vb`` from the extracted bias, vntol at 1 nV and runs of 240
+cycles. The rows marked as before the switches come from
+``signoff run signoff/rssi.toml -j 6`` on the stage without them. The
+earlier rows, with ``vb`` from a bench source at 0.25 V, are from the same
+command before the bias was built, at the default vntol and with runs of
+360 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +93,30 @@ with runs of 360 cycles.
      - λ at -25 dBm (1/µs)
    * - tt
      - bias, 211.4 mV
+     - 338.3
+     - 31.32
+     - 0.060
+   * - ss_cold
+     - bias, 368.0 mV
+     - 236.4
+     - 21.48
+     - 0.033
+   * - ff_hot
+     - bias, 79.6 mV
+     - 541.1
+     - 50.43
+     - 0.112
+   * - tt, before the switches
+     - bias, 211.4 mV
      - 336.4
      - 31.11
      - 0.060
-   * - ss_cold
+   * - ss_cold, before the switches
      - bias, 368.0 mV
      - 235.3
      - 21.39
      - 0.032
-   * - ff_hot
+   * - ff_hot, before the switches
      - bias, 79.6 mV
      - 537.4
      - 50.06
@@ -122,14 +141,18 @@ With V_b from the replica every corner settles at both powers, and the
 slopes at -25 dBm lie within a factor of 2.3 of each other, where a fixed
 0.25 V spread them over more than three decades. The local slope of
 ln(S) is 0.238, 0.240 and 0.237 per dB at tt, ss_cold and ff_hot, so the
-corners spread by 3.46 dB of input at -25 dBm (``make spread``, from the
-same run), well inside the 9 dB that the trim of the ribbon-tally
-architecture, section 4.2, covers. The gate share holds at or above 95 %
-at every corner.
+corners spread by 3.47 dB of input at -25 dBm (``make spread``, from the
+same run), against 3.46 dB before the switches, well inside the 9 dB that
+the trim of the ribbon-tally architecture, section 4.2, covers. The gate
+share holds at 96.8 %, 97.2 % and 96.4 % at tt, ss_cold and ff_hot. The
+present stage's rates lie within 0.7 % of those before the switches, since
+its larger gate MIM on M2 makes up what the switches cost the gate share.
 
-The convergence check, with ``vb`` from the bias, gives 0.05 % at -25 dBm
+The convergence check on the present stage gives 0.06 % at -25 dBm and
+0.12 % at -35 dBm (``signoff run signoff/rssi.toml -j 5``). Before the
+switches, with ``vb`` from the bias, it gave 0.05 % at -25 dBm
 (336.4 V/s against 336.6 V/s) and 0.17 % at -35 dBm (31.11 V/s against
-31.17 V/s) from the same run, and the centred pump levels move by
+31.17 V/s), and the centred pump levels move by
 0.008 µV and 0.058 µV. These are the scatters at the settings of every RF
 comparison that the benches make, all at tt, and both lie under the 2 %
 bound. The post's two half-span fits, applied again to the same
@@ -205,7 +228,11 @@ The coupling of the extracted stage moved as listed below, from
 
 The extracted slope at tt is 19.1 % under the schematic's at -25 dBm and
 18.2 % under it at -35 dBm, against the 15 % that the stage is to reach,
-so this is a miss and stays on the pending list. Diagnostic runs at tt,
+so this is a miss and stays on the pending list. The present stage, with
+its gate reset switches and ``vb`` from the bias, gives 338.3 V/s and
+31.32 V/s extracted against 420.3 V/s and 38.74 V/s on the schematic
+(``signoff sim signoff/rssi.toml rectifier --schematic --corner tt``),
+19.5 % and 19.1 % under it. Diagnostic runs at tt,
 -25 dBm, on edited copies of the netlists outside the repository, started
 cold, locate the rest. Adding to the schematic only the parasitics that
 Magic gives an isolated MIM of each size and the drawn devices' junction
@@ -343,8 +370,11 @@ held at ``vb`` and the offset, with the worst of each as
 ``rectifier_gate_offset`` prints the worst offset against -3 mV.
 
 The figures of ``signoff sim signoff/rssi.toml gate_offset --corner C`` on
-the extracted rectifier are listed below for ``gd`` of stage 1; stage 10
-lies within 0.5 mV.
+the extracted rectifier are listed below for ``gd`` of stage 1, on the stage
+as drawn before its gate reset switches. Stage 10 lies within 0.5 mV. The
+Rectifier document, section 4, gives those of the present stage, whose
+switch shares the gate's diffusion and cuts the rectified current by about
+40 %, and follows the gate through a sequence of bursts.
 
 .. list-table::
    :header-rows: 1

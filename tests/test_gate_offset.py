@@ -299,3 +299,114 @@ def test_balanced_wells_are_apart():
 def test_balanced_needs_pfets():
     with pytest.raises(ParameterError, match="n-wells"):
         balanced_pseudo_resistor(Library(), "nfet_01v8", 0.42, 1.0)
+
+
+# ------------------------------------------------------------------
+# Burst sequence
+# ------------------------------------------------------------------
+
+def linear(target, time_constant):
+    return lambda level: (target - level) / time_constant
+
+
+def test_burst_sequence_matches_the_closed_form():
+    on_target, on_tau, off_tau = -0.1, 2e-3, 30e-3
+    first, last = gate_offset.burst_offsets(linear(on_target, on_tau), linear(0.0, off_tau))
+    level, ends = 0.0, []
+    for _ in range(gate_offset.BURSTS):
+        level = on_target + (level - on_target) * math.exp(-gate_offset.BURST_ON / on_tau)
+        ends.append(level)
+        level *= math.exp(-(gate_offset.BURST_PERIOD - gate_offset.BURST_ON) / off_tau)
+    assert first == pytest.approx(ends[0], rel=1e-4)
+    assert last == pytest.approx(ends[-1], rel=1e-4)
+    assert abs(last) > abs(first)
+
+
+@pytest.mark.parametrize("bursts, on, period", [(0, 1e-3, 10e-3), (10, 10e-3, 10e-3), (10, 0.0, 10e-3)])
+def test_impossible_burst_timing_fails(bursts, on, period):
+    with pytest.raises(MeasureError, match="cannot be run"):
+        gate_offset.burst_offsets(linear(0.0, 1.0), linear(0.0, 1.0), bursts, on, period)
+
+
+def test_gate_rate_follows_the_diode(diode):
+    rate = gate_offset.GateRate(diode, 0.15, 0.0, 130e-15)
+    level = -0.02
+    expected = -gate_offset.gate_current(diode, level, 0.15, 0.0) / 130e-15
+    assert rate(level) == pytest.approx(expected, rel=1e-3)
+    assert rate(0.0) < 0 < rate(-0.25)
+
+
+def test_gate_rate_past_its_reach_fails(diode):
+    rate = gate_offset.GateRate(diode, 0.15, 0.0, 130e-15)
+    with pytest.raises(MeasureError, match="past the characteristic"):
+        rate(0.4)
+
+
+def test_gate_rate_without_capacitance_fails(diode):
+    with pytest.raises(MeasureError, match="cannot hold"):
+        gate_offset.GateRate(diode, 0.15, 0.0, 0.0)
+
+
+WIRED = """\
+.subckt rectifier rf out dchg vb en vss
+C1 x1_gd x1_pump 4.98f
+C2 x1_gd__a_1_2t0 vss 0.87f
+C3 x1_gd__a_1_2t0 x1_gd 5f
+C4 x10_gd vss 2f
+C5 x1_gs vss 1f
+R1 x1_gd x1_gd__a_1_2t0 10
+.ends rectifier
+"""
+
+
+def test_wiring_counts_every_piece_of_the_net_and_nothing_else():
+    assert gate_offset.wiring_capacitance(WIRED, 1, "gd") == pytest.approx(5.85e-15)
+    assert gate_offset.wiring_capacitance(WIRED, 10, "gd") == pytest.approx(2e-15)
+    assert gate_offset.wiring_capacitance("* schematic\n.subckt rectifier rf out\n.ends\n", 1, "gd") == 0.0
+
+
+@pytest.mark.parametrize("text", ["frequency drain_gate source_gate\n1e6 130e-15\n",
+                                  "frequency drain_gate source_gate\n1e6 130e-15 2e-12\n",
+                                  "frequency drain_gate source_gate\n1e6 nan 100e-15\n"])
+def test_garbled_or_implausible_capacitance_fails(tmp_path, text):
+    path = tmp_path / gate_offset.CAPACITANCE_FILE
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        gate_offset.read_capacitance(path)
+
+
+def burst_folder(path, loud):
+    """A run folder whose -10 dBm swings are the given ones, with gate capacitances and a wired netlist."""
+    run_folder(path, powers=(-25,))
+    swings = {node: (0.0, amplitude) for node, amplitude in loud.items()}
+    write_waveform(path / f"gate_offset_{gate_offset.power_tag(-10)}.txt", swings=swings)
+    (path / gate_offset.CAPACITANCE_FILE).write_text("frequency drain_gate source_gate\n1e6 130e-15 100e-15\n")
+    (path / "netlist.spice").write_text(WIRED)
+    return path
+
+
+@pytest.mark.parametrize("first, tenth", [(0.18, 0.12), (0.12, 0.18)])
+def test_burst_figure_keeps_the_worse_stage_in_either_order(tmp_path, capsys, first, tenth):
+    burst_folder(tmp_path, {"gd1": first, "gd10": tenth, "gs1": 0.002, "gs10": 0.002})
+    assert main(["--measure-only", "--folder", str(tmp_path), "--burst", "-10",
+                 "--netlist", str(tmp_path / "netlist.spice"), "-25", "-10"]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    worse = "gd1" if first > tenth else "gd10"
+    assert printed["burst_offset_mv"] == printed[f"{worse}_burst10_mv"]
+    assert printed["burst_offset_mv"] < 0
+    assert abs(printed[f"{worse}_burst10_mv"]) > abs(printed[f"{worse}_burst1_mv"])
+    assert printed["gd1_capacitance_ff"] == pytest.approx(135.85, rel=1e-6)
+
+
+def test_burst_at_a_power_not_run_fails(tmp_path, capsys):
+    burst_folder(tmp_path, {"gd1": 0.18, "gd10": 0.12, "gs1": 0.002, "gs10": 0.002})
+    assert main(["--measure-only", "--folder", str(tmp_path), "--burst", "-5",
+                 "--netlist", str(tmp_path / "netlist.spice"), "-25", "-10"]) == 1
+    assert "not among the powers run" in capsys.readouterr().err
+
+
+def test_burst_without_netlist_fails(tmp_path, monkeypatch, capsys):
+    burst_folder(tmp_path, {"gd1": 0.18, "gd10": 0.12, "gs1": 0.002, "gs10": 0.002})
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["--measure-only", "--folder", str(tmp_path), "--burst", "-10", "-25", "-10"]) == 1
+    assert "needs the netlist" in capsys.readouterr().err

@@ -12,12 +12,19 @@ from ribbon_tally.model import compare, equations
 from ribbon_tally.model.ladder import KIT_LAW, Coupling, Ladder, ModelError, emf_amplitude, load_kit
 from ribbon_tally.model.window import CHOSEN_BOTTOM, CHOSEN_WIDTH, Design, Evaluator
 
+from test_model_kit_bias import bias_path
+
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def kit():
     return load_kit()
+
+
+@pytest.fixture(scope="module")
+def real(request):
+    return load_kit(KIT_LAW, bias_path(request.config.cache))
 
 
 def textbook(law):
@@ -79,15 +86,22 @@ def test_source_amplitude_by_hand():
 # Second simulation: the rectifier bench
 # ------------------------------------------------------------------
 
-def test_model_slope_within_fifteen_percent_of_the_schematic_bench(kit):
-    slope, _ = compare.model_slope(kit.laws["tt"], kit.coupling, -25)
-    assert slope == pytest.approx(compare.BENCH["schematic"]["slopes"][0], rel=0.15)
+def test_model_slope_within_fifteen_percent_of_the_schematic_bench(request):
+    setting = compare.Setting(bias_path=bias_path(request.config.cache))
+    schematic = next(run for run in compare.BENCH if run.netlist == "schematic")
+    assert setting.row(schematic).model[0] == pytest.approx(schematic.slopes[0], rel=0.15)
 
 
-def test_extracted_coupling_is_read_from_a_run(kit):
+def test_coupling_of_the_benched_layout_is_read_from_its_run():
+    coupling = compare.coupling_from_text(compare.BENCH_LAYOUT, "bench layout")
+    assert coupling.gate_share == pytest.approx((96.395 + 97.124) / 200)
+    assert coupling.output_farad == pytest.approx(217.22e-15)
+    assert coupling.pin_share == pytest.approx(0.99803)
+
+
+def test_present_extracted_coupling_reads_whole():
     coupling = compare.read_coupling(Path(compare.__file__).with_name("coupling_extracted.txt"))
-    assert coupling.gate_share == pytest.approx((96.661 + 96.658) / 200)
-    assert coupling.output_farad == pytest.approx(217.28e-15)
+    assert 0.95 <= coupling.gate_share <= 1 and coupling.pin_share < 1
 
 
 def coupling_line(gate_share_pct):
@@ -114,6 +128,17 @@ def test_garbled_coupling_run_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ModelError):
         compare.read_coupling(path)
+
+
+@pytest.mark.parametrize("pin, holds", [(100.0, True), (100.001, False), (0.0, False)])
+def test_pin_share_of_one_is_read_and_past_it_fails(tmp_path, pin, holds):
+    path = tmp_path / "coupling.txt"
+    path.write_text(coupling_line(96.7).replace("tt: ", f"tt: pin_share_pct={pin}, "))
+    if holds:
+        assert compare.read_coupling(path).pin_share == pin / 100
+    else:
+        with pytest.raises(ModelError):
+            compare.read_coupling(path)
 
 
 def test_missing_coupling_run_fails(tmp_path):
@@ -172,16 +197,16 @@ def test_unreadable_kit_law_fails(tmp_path):
 # Window below the ladder's reach
 # ------------------------------------------------------------------
 
-def test_window_whose_bottom_gives_no_toggle_fails(kit):
-    result = Evaluator(kit).evaluate(Design(), -45.0, 20.0, names=["tt"])
+def test_window_whose_bottom_gives_no_toggle_fails(real):
+    result = Evaluator(real).evaluate(Design(), -45.0, 20.0, names=["tt"])
     assert result.failures
     assert not result.holds
     assert "toggle" in result.failures[0]
 
 
-def test_chosen_design_holds_at_tt_and_its_worst_condition(kit):
-    result = Evaluator(kit).evaluate(Design(), CHOSEN_BOTTOM, CHOSEN_WIDTH, names=["tt", "ff_cold"])
+def test_chosen_design_holds_at_tt_and_its_worst_condition(real):
+    result = Evaluator(real).evaluate(Design(), CHOSEN_BOTTOM, CHOSEN_WIDTH, names=["tt", "ff_cold"])
     assert not result.failures
     assert result.worst[0] == "ff_cold"
-    assert result.worst[1] == pytest.approx(0.77, abs=0.01)
-    assert result.results["tt"].error_db == pytest.approx(0.22, abs=0.01)
+    assert result.worst[1] == pytest.approx(0.92, abs=0.01)
+    assert result.results["tt"].error_db == pytest.approx(0.16, abs=0.01)

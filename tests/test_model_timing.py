@@ -9,7 +9,8 @@ import pytest
 
 from ribbon_tally.model.ladder import ModelError
 from ribbon_tally.model.timing import (BURST, Comparator, TrimError, _first_order, burst_count, conformance_error,
-                                       fit_line, ramp_charge_time, search_trim, toggle_count, trim_steps, worst)
+                                       first_toggle, fit_line, ramp_charge_time, search_trim, search_trim_falling,
+                                       toggle_count, trim_steps, worst)
 from ribbon_tally.model.window import ConditionResult, Design, WindowResult
 
 
@@ -127,6 +128,57 @@ def test_garbled_comparator_fails(values):
 
 
 # ------------------------------------------------------------------
+# Later cycles along their own curves
+# ------------------------------------------------------------------
+
+HELD = dict(highpass=1e9, standby_pole=0)
+
+
+def test_later_curve_equal_to_the_first_changes_nothing():
+    times, output = ramp(1000.0)
+    comparator = Comparator(trip=1e-3, dead_time=0.1e-6, **HELD)
+    assert burst_count(times, output, comparator, later=[(times, output)]) == burst_count(times, output, comparator)
+
+
+def test_faster_later_cycles_by_hand():
+    # first at 1 mV / 1000 V/s = 1 us, then 1 mV / 2000 V/s + 0.1 us = 0.6 us a cycle
+    times, output = ramp(1000.0)
+    fast = ramp(2000.0)
+    found = burst_count(times, output, Comparator(trip=1e-3, dead_time=0.1e-6, **HELD), later=[fast])
+    assert found.first == pytest.approx(1e-6, rel=1e-6)
+    assert found.period == pytest.approx(0.6e-6, rel=1e-6)
+    assert found.count == toggle_count(1e-6, 0.6e-6)
+
+
+def test_transitional_cycles_each_take_their_own_curve():
+    # 1 us, then one cycle of 1 mV / 1500 V/s + 0.1 us, then 0.6 us cycles
+    times, output = ramp(1000.0)
+    comparator = Comparator(trip=1e-3, dead_time=0.1e-6, **HELD)
+    found = burst_count(times, output, comparator, later=[ramp(1500.0), ramp(2000.0)])
+    second = 1e-3 / 1500.0 + 0.1e-6
+    assert found.count == 1 + toggle_count(1e-6 + second, 0.6e-6)
+
+
+def test_transitional_cycle_that_never_trips_ends_the_burst():
+    times, output = ramp(1000.0)
+    comparator = Comparator(trip=1e-3, dead_time=0.1e-6, **HELD)
+    assert burst_count(times, output, comparator, later=[ramp(0.5), ramp(2000.0)]).count == 1
+
+
+def test_garbled_later_curve_fails():
+    times, output = ramp(1000.0)
+    with pytest.raises(ModelError):
+        burst_count(times, output, Comparator(trip=1e-3, dead_time=0.0), later=[(times, output + 1e-4)])
+
+
+def test_first_toggle_leaves_the_high_pass_deficit():
+    times, output = ramp(1000.0)
+    first, level = first_toggle(times, output, Comparator(trip=1e-3, dead_time=0.0, highpass=1e-3, standby_pole=0))
+    assert first == pytest.approx(ramp_charge_time(1000.0, 1e-3, 1e-3), rel=1e-4)
+    assert level == pytest.approx(1e-3 - 1000.0 * first, rel=1e-3)
+
+
+# ------------------------------------------------------------------
 # Worst corner
 # ------------------------------------------------------------------
 
@@ -210,6 +262,61 @@ def test_trim_search_ties_favour_the_centre_at_both_ends():
 def test_trim_search_refuses_a_count_that_is_not_a_number():
     with pytest.raises(ModelError):
         search_trim(lambda code: math.nan if code == 5 else 100, -30.0, 0.25, 10.0)
+
+
+def falling_counts(values):
+    return lambda code: values[code]
+
+
+@pytest.mark.parametrize("best", [1, 7, 16, 30])
+def test_falling_search_finds_the_code_on_the_line(best):
+    line = (0.25, math.log(1000) + 0.25 * 30)
+    assert search_trim_falling(counts_by_code(best), -30.0, *line) == best == search_trim(counts_by_code(best),
+                                                                                          -30.0, *line)
+
+
+@pytest.mark.parametrize("best", [0, 31, -4, 40])
+def test_falling_search_that_ends_on_an_end_code_fails(best):
+    line = (0.25, math.log(1000) + 0.25 * 30)
+    with pytest.raises(TrimError):
+        search_trim_falling(counts_by_code(best), -30.0, *line)
+
+
+def test_falling_search_ties_favour_the_centre_at_both_ends():
+    line = (0.25, math.log(1000) + 0.25 * 30)
+    low = [2000] * 3 + [1000] * 6 + [500] * 23
+    high = [2000] * 24 + [1000] * 6 + [500] * 2
+    assert search_trim_falling(falling_counts(low), -30.0, *line) == 8 == search_trim(falling_counts(low), -30.0,
+                                                                                       *line)
+    assert search_trim_falling(falling_counts(high), -30.0, *line) == 24 == search_trim(falling_counts(high), -30.0,
+                                                                                         *line)
+
+
+def test_falling_search_reads_few_codes():
+    line = (0.25, math.log(1000) + 0.25 * 30)
+    read = []
+
+    def count_at(code):
+        read.append(code)
+        return counts_by_code(11)(code)
+
+    assert search_trim_falling(count_at, -30.0, *line) == 11
+    assert len(set(read)) <= 9
+
+
+def test_rising_counts_seen_by_the_search_send_it_back_to_the_full_one():
+    line = (0.25, math.log(3000) + 0.25 * 30)
+    values = [5000 - 100 * code for code in range(32)]
+    values[24] = 9000
+    assert search_trim_falling(falling_counts(values), -30.0, *line) == 20 == search_trim(falling_counts(values),
+                                                                                           -30.0, *line)
+
+
+def test_falling_search_refuses_a_count_that_is_not_a_number_or_no_toggle():
+    with pytest.raises(ModelError):
+        search_trim_falling(lambda code: math.nan if code == 16 else 100, -30.0, 0.25, 10.0)
+    with pytest.raises(TrimError):
+        search_trim_falling(lambda code: 0, -30.0, 0.25, 10.0)
 
 
 def test_trim_steps_need_a_ratio_above_one():

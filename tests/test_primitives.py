@@ -6,6 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from layout_devices import drawn_devices, netlist_devices
@@ -13,10 +14,10 @@ from ribbon_tally.blocks.rectifier import rectifier
 from ribbon_tally.drawing import Box, Library
 from ribbon_tally.primitives.guard import ptap_ring
 from ribbon_tally.primitives.mim import mim
-from ribbon_tally.primitives.mos import mos, pseudo_resistor, series
+from ribbon_tally.primitives.mos import mos, pseudo_resistor, reset_pseudo_resistor, series
 from ribbon_tally.primitives.rectifier_stage import rectifier_stage
 from ribbon_tally.primitives.sweep import mim_cases, mim_test, mos_cases, mos_test, swept_names
-from ribbon_tally.technology import ParameterError
+from ribbon_tally.technology import LAYERS, ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,13 +50,27 @@ def test_series_and_pseudo_resistor_match_drawing():
         ("d", "g", "n1", "b"), ("n1", "g", "n2", "b"), ("n2", "g", "s", "b")]
 
 
+def test_reset_switch_shares_the_gate_end_diffusion():
+    library = Library()
+    part = reset_pseudo_resistor(library, "pfet_01v8", 0.42, 1.0, 0.15)
+    assert netlist_devices(part) == drawn_devices(part)
+    assert list(part.subcircuit.ports) == ["d", "s", "g", "b"]
+    diffusion = kdb.Region(part.cell.begin_shapes_rec(library.layout.find_layer(*LAYERS["diff"]))).merged()
+    assert diffusion.count() == 1
+
+
+def test_reset_pseudo_resistor_refuses_nfets():
+    with pytest.raises(ParameterError, match="n-well"):
+        reset_pseudo_resistor(Library(), "nfet_01v8", 0.42, 1.0, 0.15)
+
+
 def test_rectifier_matches_drawing():
     library = Library()
     block = rectifier(library)
     stage = library.find("rectifier_stage")
     assert netlist_devices(stage) == drawn_devices(stage)
     assert netlist_devices(block) == drawn_devices(block)
-    assert sum(drawn_devices(block).values()) == 10 * 12
+    assert sum(drawn_devices(block).values()) == 10 * 14
     assert ("sky130_fd_pr__nfet_01v8_lvt", 4.0, 0.15) in drawn_devices(block)
 
 

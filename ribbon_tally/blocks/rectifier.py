@@ -8,7 +8,7 @@ from ..primitives.rectifier_stage import STARTING, rectifier_stage
 
 
 STAGES = 10
-PORTS = ["rf", "out", "dchg", "vb", "vss"]
+PORTS = ["rf", "out", "dchg", "vb", "en", "vss"]
 
 # Room left of the first stage for the tie of its input to vss.
 TIE_MARGIN     = 1200
@@ -58,10 +58,11 @@ def rectifier(library, sizing=STARTING, stages=STAGES, name="rectifier"):
     drawing.label("out", "met3", last.terminal("out").box)
     drawing.label("dchg", "met3", first.terminal("dchg").box)
     drawing.label("vb", "met3", first.terminal("vb").box)
+    drawing.label("en", "met3", first.terminal("en").box)
     drawing.label("vss", "met3", first.terminal("vss").box)
 
     nodes = ["vss"] + [f"s{index}" for index in range(1, stages)] + ["out"]
     for index in range(stages):
         drawing.subcircuit.use(stage.subcircuit, f"X{index + 1}",
-                               ["rf", nodes[index], nodes[index + 1], "vb", "dchg", "vss"])
+                               ["rf", nodes[index], nodes[index + 1], "vb", "dchg", "en", "vss"])
     return drawing.finish()

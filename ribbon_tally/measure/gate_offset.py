@@ -18,8 +18,10 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
+from ..primitives.rectifier_stage import STARTING
 from .rectifier import MeasureError, power_tag
 
 RF_HZ    = 900e6
@@ -41,6 +43,8 @@ TABLE_COLUMNS    = ("v-sweep", "mid", "gate_current", "mid_current")
 SHARE_COLUMNS    = ("frequency", "mid_share")
 TABLE_FILE       = "gate_offset_table.txt"
 SHARE_FILE       = "gate_offset_share.txt"
+CAPACITANCE_FILE = "gate_offset_capacitance.txt"
+CAPACITANCE_COLUMNS = ("frequency", "drain_gate", "source_gate")
 
 
 # ------------------------------------------------------------------
@@ -230,6 +234,88 @@ def zero_bias_resistance(characteristic, balanced=False):
 
 
 # ------------------------------------------------------------------
+# Burst sequence
+# ------------------------------------------------------------------
+
+# Bursts of RF at the top of the window, each 1 ms long and 10 ms after the
+# one before, from a gate at its level. The gate's DC moves at its average
+# current over its capacitance, with the swing on while a burst lasts and
+# off between bursts. The average is tabulated over the gate's reach and
+# interpolated through arcsinh, as the characteristic is.
+BURST_ON     = 1e-3      # s
+BURST_PERIOD = 10e-3     # s
+BURSTS       = 10
+LEVELS       = 241       # points of the table of average current against gate DC
+STEP_SHARE   = 0.01      # largest ODE step, as a share of a burst
+
+
+class GateRate:
+    """The gate's DC slope against its DC, for one swing."""
+
+    def __init__(self, characteristic, amplitude, share, capacitance, balanced=False):
+        if capacitance <= 0:
+            raise MeasureError(f"a gate capacitance of {capacitance:g} F cannot hold a level")
+        low = characteristic.gates[0] + amplitude + EDGE
+        high = characteristic.gates[-1] - amplitude - EDGE
+        if not low < 0 < high:
+            raise MeasureError(f"a swing of {amplitude * 1e3:.1f} mV leaves no room in the characteristic")
+        self.levels = np.linspace(low, high, LEVELS)
+        currents = np.array([gate_current(characteristic, level, amplitude, share, balanced) for level in self.levels])
+        self.scale = max(float(np.max(np.abs(currents))) * 1e-6, 1e-45)
+        self.shaped = np.arcsinh(currents / self.scale)
+        self.capacitance = capacitance
+
+    def __call__(self, level):
+        if not self.levels[0] <= level <= self.levels[-1]:
+            raise MeasureError(f"the gate reaches {level * 1e3:.1f} mV, past the characteristic's reach")
+        current = self.scale * np.sinh(np.interp(level, self.levels, self.shaped))
+        return -current / self.capacitance
+
+
+def burst_offsets(burst_rate, quiet_rate, bursts=BURSTS, on=BURST_ON, period=BURST_PERIOD):
+    """Gate DC from the bias line at the end of the first burst and of the last."""
+    if not 0 < on < period or bursts < 1:
+        raise MeasureError(f"{bursts} bursts of {on * 1e3:g} ms every {period * 1e3:g} ms cannot be run")
+    level, ends = 0.0, []
+    for index in range(bursts):
+        for rate, span in ((burst_rate, on), (quiet_rate, period - on)):
+            solved = solve_ivp(lambda _, state: [rate(state[0])], (0.0, span), [level], method="LSODA",
+                               max_step=STEP_SHARE * on, rtol=1e-6, atol=1e-9)
+            if not solved.success:
+                raise MeasureError(f"the gate's DC could not be followed through burst {index + 1}: {solved.message}")
+            level = float(solved.y[0, -1])
+            if rate is burst_rate:
+                ends.append(level)
+    return ends[0], ends[-1]
+
+
+def wiring_capacitance(netlist_text, stage, net):
+    """Extracted capacitance on a stage net's pieces, nil in a schematic netlist."""
+    from .bias import logical_lines, spice_number
+
+    name = f"x{stage}_{net}".lower()
+    total = 0.0
+    for line in logical_lines(netlist_text):
+        words = line.lower().split()
+        if not words[0].startswith("c") or len(words) < 4:
+            continue
+        ends = [node.split("__")[0] for node in words[1:3]]
+        if name in ends and ends[0] != ends[1]:
+            total += spice_number(words[3])
+    return total
+
+
+def read_capacitance(path):
+    table = read_columns(path, CAPACITANCE_COLUMNS)
+    values = {"gd": float(table["drain_gate"][0]), "gs": float(table["source_gate"][0])}
+    for net, value in values.items():
+        if not 10e-15 < value < 1e-12:
+            raise MeasureError(f"{path} gives the {net} gate {value:g} F, not the tens to hundreds of femtofarads "
+                               f"of its MIM")
+    return values
+
+
+# ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
 
@@ -247,7 +333,7 @@ def read_share(path):
     return float(share[0])
 
 
-def figures(folder, powers, cycles, read, balanced=False):
+def figures(folder, powers, cycles, read, balanced=False, burst=None, netlist_text=""):
     folder = Path(folder)
     characteristic = Characteristic.read(folder / TABLE_FILE)
     share = read_share(folder / SHARE_FILE)
@@ -255,9 +341,11 @@ def figures(folder, powers, cycles, read, balanced=False):
         "mid_share_pct":          100 * share,
         "pseudo_resistance_gohm": zero_bias_resistance(characteristic, balanced) * 1e-9,
     }
+    if burst is not None and burst not in powers:
+        raise MeasureError(f"the burst sequence runs at {burst:g} dBm, which is not among the powers run")
 
     # each gate at each power
-    currents, offsets = [], []
+    currents, offsets, amplitudes = [], [], {}
     for dbm in powers:
         tag = power_tag(dbm)
         for node, (_, amplitude) in swings(folder / f"gate_offset_{tag}.txt", cycles, read).items():
@@ -268,8 +356,26 @@ def figures(folder, powers, cycles, read, balanced=False):
             found[f"{node}_offset_{tag}_mv"] = offset * 1e3
             currents.append(current * 1e15)
             offsets.append(offset * 1e3)
+            amplitudes[(dbm, node)] = amplitude
     found["gate_current_fa"] = worst(currents)
     found["gate_offset_mv"] = worst(offsets)
+    if burst is None:
+        return found
+
+    # each gate through the burst sequence
+    kit = read_capacitance(folder / CAPACITANCE_FILE)
+    sequence = []
+    for node in NODES:
+        net, stage = node[:2], int(node[2:])
+        capacitance = kit[net] + wiring_capacitance(netlist_text, stage, net)
+        quiet = GateRate(characteristic, 0.0, share, capacitance, balanced)
+        loud = GateRate(characteristic, amplitudes[(burst, node)], share, capacitance, balanced)
+        first, last = burst_offsets(loud, quiet)
+        found[f"{node}_capacitance_ff"] = capacitance * 1e15
+        found[f"{node}_burst1_mv"] = first * 1e3
+        found[f"{node}_burst{BURSTS}_mv"] = last * 1e3
+        sequence += [first * 1e3, last * 1e3]
+    found["burst_offset_mv"] = worst(sequence)
     return found
 
 
@@ -290,8 +396,9 @@ vrf     source  0   sin(0 {first_emf} 900meg)
 rrf     source  rf  50
 vbias   vb      0   {vb}
 vdchg   dchg    0   0
+ven     en      0   {{vdd}}
 
-xdut rf out dchg vb 0 rectifier
+xdut rf out dchg vb en 0 rectifier
 
 .control
 set num_threads=1
@@ -315,12 +422,14 @@ wrdata gate_offset_{tag}.txt {nodes}
 rusage time
 """
 
-# The stage's pseudo-resistor, device by device, with the diffusion areas
-# and perimeters that its layout extracts. The schematic netlist gives
-# none, and the kit's pfet then leaks far more from its drain than the
-# drawn diffusion does. Gate and middle node are both held by sources, so
-# no node floats. The inductor holds the middle node's DC and leaves it
-# free at RF, where its share of the gate swing is set by capacitance.
+# The stage's pseudo-resistor and the reset switch beside it, device by
+# device, with the diffusion areas and perimeters that their layout
+# extracts. The schematic netlist gives none, and the kit's pfet then
+# leaks far more from its drain than the drawn diffusion does. The switch
+# shares the gate end's diffusion and is held off by en at the supply.
+# Gate and middle node are both held by sources, so no node floats. The
+# inductor holds the middle node's DC and leaves it free at RF, where its
+# share of the gate swing is set by capacitance.
 #
 # The currents are summed from each device's channel and junction
 # currents. A source's own current carries a rounding floor near 1e-20 A,
@@ -336,24 +445,36 @@ characteristic of the rectifier stage's pseudo-resistor
 .options gmin=1e-30 abstol=1e-30 reltol=1e-9
 
 vcopy   copy_vb    0         {vb}
+ven     copy_en    0         {{vdd}}
 vgate   copy_gate  copy_vb   dc 0 ac 1
 vmid    copy_hold  copy_vb   0
 lmid    copy_hold  copy_mid  1e15
 
 xcopy1  copy_mid   copy_mid  copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
-xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
+xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
+xcopy3  copy_vb    copy_en   copy_gate copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
+
+* Each gate's capacitance without its wiring, the gate MIM with its other
+* plate held and the rectifying device with its channel held
+vdrain  cap_gd     0         dc {vb} ac 0
+vsource cap_gs     0         dc {vb} ac 0
+xmim1   cap_gd     0         sky130_fd_pr__cap_mim_m3_1 w={drain_mim_w} l={drain_mim_l}
+xmim2   cap_gs     0         sky130_fd_pr__cap_mim_m3_1 w={source_mim_w} l={source_mim_l}
+xdev1   0  cap_gd  0  0      sky130_fd_pr__nfet_01v8_lvt w={device_w} l={device_l}
+xdev2   0  cap_gs  0  0      sky130_fd_pr__nfet_01v8_lvt w={device_w} l={device_l}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(copy_gate) v(copy_hold) v(copy_mid) v(copy_vb) {saved}
+save v(copy_gate) v(copy_hold) v(copy_mid) v(copy_vb) i(vdrain) i(vsource) {saved}
 dc vgate -{reach} {reach} {step} vmid -{reach} {reach} {step}
 let mid          = v(copy_hold) - v(copy_vb)
 let inner        = 2 * (v(copy_hold) ge v(copy_vb)) - 1
 let outer        = 2 * (v(copy_gate) ge v(copy_hold)) - 1
-let gate_current = outer * {device2}[id] + {device2}[ibd]
+let reset        = 2 * (v(copy_gate) ge v(copy_vb)) - 1
+let gate_current = outer * {device2}[id] + {device2}[ibd] + reset * {device3}[id] + {device3}[ibs]
 let mid_current  = inner * {device1}[id] + {device1}[ibd] - outer * {device2}[id] + {device2}[ibs]
 wrdata {table} mid gate_current mid_current
 
@@ -365,6 +486,15 @@ option gmin=1e-12
 ac lin 1 900meg 900meg
 let mid_share = abs(v(copy_mid) - v(copy_vb))
 wrdata {share} mid_share
+
+* The two gates' copies are apart, so one run drives both.
+alter vgate ac = 0
+alter vdrain ac = 1
+alter vsource ac = 1
+ac lin 1 1meg 1meg
+let drain_gate  = abs(i(vdrain)) / (2 * pi * 1e6)
+let source_gate = abs(i(vsource)) / (2 * pi * 1e6)
+wrdata {capacitance} drain_gate source_gate
 .endc
 
 .end
@@ -388,13 +518,18 @@ def swing_deck(header, netlist, powers, cycles, vb=VB):
                              saved=saved, runs=runs)
 
 
-COPY_DEVICES = ("@m.xcopy1.msky130_fd_pr__pfet_01v8", "@m.xcopy2.msky130_fd_pr__pfet_01v8")
+COPY_DEVICES = ("@m.xcopy1.msky130_fd_pr__pfet_01v8", "@m.xcopy2.msky130_fd_pr__pfet_01v8",
+                "@m.xcopy3.msky130_fd_pr__pfet_01v8")
 
 
-def characteristic_deck(header, vb=VB, reach=0.45, step=0.005):
+def characteristic_deck(header, vb=VB, reach=0.45, step=0.005, sizing=STARTING):
     saved = " ".join(f"{device}[{value}]" for device in COPY_DEVICES for value in ("id", "ibd", "ibs"))
     return CHARACTERISTIC_DECK.format(header=header, vb=vb, reach=reach, step=step, table=TABLE_FILE, share=SHARE_FILE,
-                                      saved=saved, device1=COPY_DEVICES[0], device2=COPY_DEVICES[1])
+                                      capacitance=CAPACITANCE_FILE, saved=saved, device1=COPY_DEVICES[0],
+                                      device2=COPY_DEVICES[1], device3=COPY_DEVICES[2],
+                                      drain_mim_w=sizing.gate_width, drain_mim_l=sizing.pump_gate_length,
+                                      source_mim_w=sizing.gate_width, source_mim_l=sizing.gate_length,
+                                      device_w=sizing.rectifier_w, device_l=sizing.rectifier_l)
 
 
 def simulate(folder, name, deck):
@@ -432,7 +567,9 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=40, help="RF cycles in each run")
     parser.add_argument("--read", type=int, default=20, help="last cycles of each run that are read")
     parser.add_argument("--balanced", action="store_true", help="the gates carry balanced pseudo-resistors")
+    parser.add_argument("--burst", type=float, help="power in dBm of the burst sequence, one of the powers run")
     parser.add_argument("--measure-only", action="store_true", help="read the outputs of earlier runs")
+    parser.add_argument("--netlist", help="netlist whose wiring loads the gates (default $SIGNOFF_NETLIST)")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", ""), help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -440,13 +577,21 @@ def main(argv=None):
         if not arguments.folder:
             raise MeasureError("SIGNOFF_DIR is not set and no --folder was given, so the run folder is unknown")
         # runs
+        netlist = arguments.netlist
         if not arguments.measure_only:
             header, netlist = signoff_inputs()
             simulate(arguments.folder, "gate_swing", swing_deck(header, netlist, arguments.powers, arguments.cycles))
             simulate(arguments.folder, "characteristic", characteristic_deck(header))
 
         # figures
-        found = figures(arguments.folder, arguments.powers, arguments.cycles, arguments.read, arguments.balanced)
+        netlist_text = ""
+        if arguments.burst is not None:
+            netlist = netlist or os.environ.get("SIGNOFF_NETLIST", "")
+            if not netlist or not Path(netlist).is_file():
+                raise MeasureError("the burst sequence needs the netlist whose wiring loads the gates, and none was found")
+            netlist_text = Path(netlist).read_text(errors="replace")
+        found = figures(arguments.folder, arguments.powers, arguments.cycles, arguments.read, arguments.balanced,
+                        arguments.burst, netlist_text)
     except MeasureError as error:
         print(f"gate offset bench: {error}", file=sys.stderr)
         return 1

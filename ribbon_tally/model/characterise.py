@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -15,7 +16,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from .ladder import BOLTZMANN_OVER_Q, COUPLING_FIGURES, Coupling, DeviceLaw, ModelError, coupling_from_figures
+from ..primitives.rectifier_stage import STARTING
+from .ladder import (BOLTZMANN_OVER_Q, COUPLING_FIGURES, KIT_BIAS, KIT_LAW, Coupling, DeviceLaw, Mim, ModelError,
+                     coupling_from_figures, load_kit)
 
 ROOT           = Path(__file__).resolve().parents[2]
 OUTPUT         = Path(__file__).with_name("kit_law.toml")
@@ -44,6 +47,16 @@ OUTPUT_OFFSETS = (0.0005, 0.002)
 # Replica currents for V_b, and temperatures for the resistor
 REPLICA_CURRENTS = (0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
 TEMPERATURES     = (-40, 27, 85)
+
+# Gate offsets from the 1 nA gate for the bias table. The replica puts V_b
+# between 72 mV below and 71 mV above that gate over the window study's
+# replica currents and conditions.
+GATE_OFFSETS = (-0.08, -0.06, -0.04, -0.02, 0.0, 0.02, 0.04, 0.06, 0.08)
+
+# Passive sections of the kit, and the frequency at which a MIM is read
+MIM_SECTIONS  = ("tt", "hh", "ll")
+MIM_FREQUENCY = 100e6
+BIAS_WORKERS  = 3
 
 
 @dataclass(frozen=True)
@@ -241,7 +254,7 @@ def coupling(folder, schematic):
     if not Path(schematic).is_file():
         raise CharacteriseError(f"no rectifier netlist at {schematic}; run make build first")
     bench = COUPLING_BENCH.read_text().splitlines()[1:]
-    lines = ["* rectifier coupling", library_line("tt"), ".temp 27", f".include {schematic}"] + bench
+    lines = ["* rectifier coupling", library_line("tt"), ".temp 27", ".param vdd=1.8", f".include {schematic}"] + bench
     names = [name for pair in COUPLING_FIGURES.values() for name in pair] + ["output_ff", "pump_ff"]
     try:
         return coupling_from_figures(printed_values(run_deck(folder, "coupling", lines), names), str(schematic))
@@ -273,6 +286,141 @@ def resistance(folder, passives, temp):
              f"xr a 0 0 {RESISTOR} l=100", ".control", "op", "print -1/i(v1)", ".endc", ".end"]
     log = run_deck(folder, f"resistor_{passives}", lines)
     return printed_values(log, ("-1/i(v1)",))["-1/i(v1)"]
+
+
+# ------------------------------------------------------------------
+# Bias table: the averaged stage over gate offsets
+# ------------------------------------------------------------------
+
+def bias_deck(condition, reference_gate, offsets=GATE_OFFSETS, amplitudes=AMPLITUDES):
+    """Every gate offset and swing in one deck, each stage with its own pump node and output source."""
+    low, high = CHECK_SHARES
+    lines = ["* averaged doubler stages over gate offsets", library_line(condition.process), f".temp {condition.temp}",
+             ".options gmin=1e-18 abstol=1e-18 reltol=1e-7 vntol=1e-10", "vin in 0 0"]
+    names, nodesets = [], []
+    for row, offset in enumerate(offsets):
+        bias = reference_gate + offset
+        for column, amplitude in enumerate(amplitudes):
+            tag = f"{row}_{column}"
+            lines.append(f"vout{tag} out{tag} 0 0")
+            for phase in range(PHASES):
+                swing = amplitude * math.cos(2 * math.pi * phase / PHASES)
+                copy = f"{tag}_{phase}"
+                lines += [f"vp{copy} p{copy} p{tag} {swing:.9e}",
+                          f"vga{copy} ga{copy} 0 {bias + low * swing:.9e}",
+                          f"vgb{copy} gb{copy} p{tag} {bias + high * swing:.9e}",
+                          f"xa{copy} in ga{copy} p{copy} 0 {DEVICE} w={WIDTH} l={LENGTH}",
+                          f"xb{copy} p{copy} gb{copy} out{tag} 0 {DEVICE} w={WIDTH} l={LENGTH}"]
+            names += [f"v(p{tag})", f"i(vout{tag})"]
+            nodesets.append(f"v(p{tag})=0")
+    lines += [".nodeset " + " ".join(nodesets), ".control", "op"] + [f"print {name}" for name in names]
+    return lines + [".endc", ".end"], names
+
+
+def kit_bias(condition, folder, law, offsets=GATE_OFFSETS):
+    """Pump DC and stage current of the kit and of the law at each gate offset and swing."""
+    lines, names = bias_deck(condition, law.reference_gate, offsets, law.amplitude)
+    values = printed_values(run_deck(folder, f"bias_{condition.name}", lines), names)
+    parameters = (law.offset, law.gate_factor, law.source_factor, law.drain_factor)
+    rows = {key: [] for key in ("kit_pump", "kit_current", "law_pump", "law_current")}
+    for row, offset in enumerate(offsets):
+        found = {key: [] for key in rows}
+        for column, amplitude in enumerate(law.amplitude):
+            kit_current = values[f"i(vout{row}_{column})"] / PHASES
+            law_pump, law_current = law_stage(parameters, law.reference_gate + offset, amplitude)
+            if kit_current <= 0 or law_current <= 0:
+                raise CharacteriseError(f"{condition.name}: no rectified current at {amplitude} V and a gate "
+                                        f"{offset * 1e3:+g} mV from the 1 nA gate")
+            found["kit_pump"].append(values[f"v(p{row}_{column})"])
+            found["kit_current"].append(kit_current)
+            found["law_pump"].append(law_pump)
+            found["law_current"].append(law_current)
+        for key in rows:
+            rows[key].append(found[key])
+    return rows
+
+
+def mim_capacitances(folder, section, sizing=STARTING):
+    """The stage's coupling, hold and gate plates as the kit's section gives them, read at 100 MHz."""
+    plates = {"coupling_farad": (sizing.coupling_side, sizing.coupling_side),
+              "hold_farad":     (sizing.hold_side, sizing.hold_side),
+              "gate_farad":     (sizing.gate_width, sizing.gate_length)}
+    lines = ["* stage MIM plates", library_line(section)]
+    names = []
+    for index, (name, (width, length)) in enumerate(plates.items()):
+        lines += [f"i{index} 0 n{index} dc 0 ac 1", f"r{index} n{index} 0 1e15",
+                  f"xc{index} n{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"]
+        names.append(f"c{index}")
+    lines += [".control", f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
+    lines += [f"let c{index} = 1 / (2 * pi * {MIM_FREQUENCY:g} * abs(v(n{index})))" for index in range(len(plates))]
+    lines += ["print " + " ".join(names), ".endc", ".end"]
+    values = printed_values(run_deck(folder, f"mim_{section}", lines), names)
+    farads = {name: values[f"c{index}"] for index, name in enumerate(plates)}
+    if not all(value > 0 for value in farads.values()):
+        raise CharacteriseError(f"section {section}: a MIM plate reads no capacitance")
+    return Mim(**farads)
+
+
+def _bias_job(job):
+    condition, law = job
+    with tempfile.TemporaryDirectory(prefix="ribbon_tally_bias_") as folder:
+        return condition.name, kit_bias(condition, folder, law)
+
+
+def bias_table(kit, workers=BIAS_WORKERS):
+    """The bias table of every condition of the kit law, and the MIM plates at every passive section."""
+    jobs = [(condition, kit.laws[condition.name]) for condition in CONDITIONS if condition.name in kit.laws]
+    missing = [name for name in kit.laws if name not in {condition.name for condition, _ in jobs}]
+    if missing:
+        raise CharacteriseError(f"no kit condition for {', '.join(missing)}")
+    if workers == 1:
+        rows = dict(map(_bias_job, jobs))
+    else:
+        with multiprocessing.get_context("fork").Pool(workers) as pool:
+            rows = dict(pool.map(_bias_job, jobs, chunksize=1))
+    with tempfile.TemporaryDirectory(prefix="ribbon_tally_mim_") as folder:
+        mims = {section: mim_capacitances(folder, section) for section in MIM_SECTIONS}
+    return rows, mims
+
+
+def format_bias(kit, rows, mims, offsets=GATE_OFFSETS):
+    lines = ["# ------------------------------------------------------------------",
+             "# kit_bias.toml   averaged stage over gate offsets, and MIM corners",
+             "# ------------------------------------------------------------------",
+             "#",
+             "# Generated by python -m ribbon_tally.model.characterise --bias (make model)",
+             "# from the kit law. Do not edit by hand.", ""]
+    for section, mim in mims.items():
+        lines += [f"[mim.{section}]"] + [f"{name:<15}= {getattr(mim, name):.6e}" for name in Mim.__dataclass_fields__]
+        lines += [""]
+
+    def matrix(values, digits):
+        return "[\n" + ",\n".join("    [" + ", ".join(f"{value:.{digits}g}" for value in row) + "]"
+                                    for row in values) + "]"
+
+    for name, found in rows.items():
+        lines += [f"[condition.{name}]",
+                  "gate_offset = [" + ", ".join(f"{offset:g}" for offset in offsets) + "]",
+                  "amplitude   = [" + ", ".join(f"{value:.4g}" for value in kit.laws[name].amplitude) + "]"]
+        lines += [f"{key:<11} = {matrix(found[key], 8)}" for key in ("kit_current", "law_current", "kit_pump", "law_pump")]
+        lines += [""]
+    return "\n".join(lines)
+
+
+def write_bias(out, kit_path=KIT_LAW, workers=BIAS_WORKERS):
+    """Runs the bias table and writes it, refusing one that does not read back against the kit law."""
+    kit = load_kit(kit_path)
+    rows, mims = bias_table(kit, workers)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    staged = out.with_suffix(".partial")
+    staged.write_text(format_bias(kit, rows, mims))
+    try:
+        load_kit(kit_path, staged)
+    except ModelError as error:
+        raise CharacteriseError(str(error)) from error
+    staged.replace(out)
+    return out
 
 
 # ------------------------------------------------------------------
@@ -339,7 +487,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the rectifier model's device law to the kit")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     parser.add_argument("--schematic", type=Path, default=ROOT / "build/spice/rectifier.spice")
+    parser.add_argument("--bias", type=Path, nargs="?", const=KIT_BIAS,
+                        help="write only the bias table and the MIM corners, from the committed kit law")
+    parser.add_argument("--workers", type=int, default=BIAS_WORKERS)
     arguments = parser.parse_args(argv)
+    if arguments.bias is not None:
+        try:
+            print(f"wrote {write_bias(arguments.bias, workers=arguments.workers)}")
+        except CharacteriseError as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         with tempfile.TemporaryDirectory(prefix="ribbon_tally_kit_") as folder:
             shares = coupling(folder, arguments.schematic.resolve())

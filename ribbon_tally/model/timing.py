@@ -113,14 +113,8 @@ class BurstResult:
     period: float
 
 
-def burst_count(times, output, comparator, speed=1.0):
-    """Integer toggle count of a burst, from the rectifier's charging curve after each discharge.
-
-    The curve runs from the discharged state on a uniform grid. speed scales
-    its time axis, so one curve serves every bias that only scales the
-    rectified current. The high-pass baseline is carried from cycle to
-    cycle, and the first toggle comes through the standby pole.
-    """
+def _curve(times, output, speed):
+    """A charging curve checked and put on the burst's time axis."""
     times = np.asarray(times, dtype=float)
     output = np.asarray(output, dtype=float)
     if times.ndim != 1 or times.shape != output.shape or len(times) < 3:
@@ -132,55 +126,91 @@ def burst_count(times, output, comparator, speed=1.0):
     step = times[1] - times[0]
     if times[0] != 0 or not step > 0 or not np.allclose(np.diff(times), step, rtol=1e-6, atol=0):
         raise ModelError("the charging curve must start at zero on a uniform grid")
-    _positive("speed", speed)
+    return times / speed, output, step / speed
 
-    times = times / speed
-    step = step / speed
-    trip = comparator.trip
-    highpass = comparator.highpass
-    coupled = _first_order(output, step, highpass, "highpass")
 
-    # first toggle at standby bias
-    seen = coupled if comparator.standby_pole == 0 else _first_order(coupled, step, comparator.standby_pole, "lowpass")
-    first = _crossing(times, seen, trip)
-    if first > comparator.burst:
-        return BurstResult(0, first, math.inf)
+class _Cycle:
+    """One charging curve seen through the input high-pass, from a given baseline."""
 
-    # baseline left by the first discharge
-    deficit = float(np.interp(first, times, coupled) - np.interp(first, times, output))
-    decay_dead = math.exp(-comparator.dead_time / highpass)
-    fall = np.exp(-times / highpass)
+    def __init__(self, times, output, step, comparator):
+        self.times = times
+        self.output = output
+        self.comparator = comparator
+        self.coupled = _first_order(output, step, comparator.highpass, "highpass")
+        self.fall = np.exp(-times / comparator.highpass)
+        self.decay_dead = math.exp(-comparator.dead_time / comparator.highpass)
+        self.table = None
 
-    def cycle(start_level):
-        charge = _crossing(times, start_level * fall + coupled, trip)
+    def __call__(self, start_level):
+        """Period and the baseline left for the next cycle, from the baseline at the start of this one."""
+        trip = self.comparator.trip
+        charge = _crossing(self.times, start_level * self.fall + self.coupled, trip)
         if not math.isfinite(charge):
             return math.inf, start_level
-        after = (trip - float(np.interp(charge, times, output))) * decay_dead
-        return charge + comparator.dead_time, after
+        after = (trip - float(np.interp(charge, self.times, self.output))) * self.decay_dead
+        return charge + self.comparator.dead_time, after
 
-    # Period and next baseline against the baseline at the start of a cycle,
-    # tabulated once and interpolated, since the baseline drifts slowly.
-    levels = [-trip * share for share in BASELINE_SHARES]
-    table = [cycle(level) for level in levels]
-
-    def tabulated(level):
+    def tabulated(self, level):
+        """The same, interpolated in a table over the baseline, since the baseline drifts slowly."""
+        trip = self.comparator.trip
+        levels = [-trip * share for share in BASELINE_SHARES]
+        if self.table is None:
+            self.table = [self(value) for value in levels]
         if level < levels[-1] or level > levels[0]:
-            return cycle(level)
+            return self(level)
         index = bisect_left([-value for value in levels], -level)
         index = min(max(index, 1), len(levels) - 1)
         high, low = levels[index - 1], levels[index]
-        (period_high, after_high), (period_low, after_low) = table[index - 1], table[index]
+        (period_high, after_high), (period_low, after_low) = self.table[index - 1], self.table[index]
         if not (math.isfinite(period_high) and math.isfinite(period_low)):
-            return cycle(level)
+            return self(level)
         fraction = (level - low) / (high - low)
         return (period_low + fraction * (period_high - period_low),
                 after_low + fraction * (after_high - after_low))
 
-    level = deficit * decay_dead
+
+def first_toggle(times, output, comparator, speed=1.0):
+    """Time of the first toggle of a burst, through the standby pole, and the baseline that its discharge leaves."""
+    times, output, step = _curve(times, output, speed)
+    _positive("speed", speed)
+    coupled = _first_order(output, step, comparator.highpass, "highpass")
+    seen = coupled if comparator.standby_pole == 0 else _first_order(coupled, step, comparator.standby_pole, "lowpass")
+    first = _crossing(times, seen, comparator.trip)
+    if not math.isfinite(first):
+        return first, 0.0
+    deficit = float(np.interp(first, times, coupled) - np.interp(first, times, output))
+    return first, deficit * math.exp(-comparator.dead_time / comparator.highpass)
+
+
+def burst_count(times, output, comparator, speed=1.0, later=()):
+    """Integer toggle count of a burst, from the rectifier's charging curve after each discharge.
+
+    The curve runs from the discharged state on a uniform grid. speed scales
+    its time axis, so one curve serves every bias that only scales the
+    rectified current. The high-pass baseline is carried from cycle to
+    cycle, and the first toggle comes through the standby pole. Every later
+    cycle charges along the same curve, unless later gives the curves of
+    the second cycle on, the last of which serves every cycle after it.
+    """
+    _positive("speed", speed)
+    first, level = first_toggle(times, output, comparator, speed)
+    if first > comparator.burst:
+        return BurstResult(0, first, math.inf)
+    cycles = [_Cycle(*_curve(curve_times, curve_output, speed), comparator)
+              for curve_times, curve_output in (later or [(times, output)])]
+
     moment = first
     count = 1
+    for cycle in cycles[:-1]:
+        period, level = cycle(level)
+        if not math.isfinite(period) or period > comparator.burst * (1 + TIME_TOLERANCE) - moment:
+            return BurstResult(count, first, (moment - first) / (count - 1) if count > 1 else math.inf)
+        moment += period
+        count += 1
+
+    steady = cycles[-1]
     while True:
-        period, after = tabulated(level)
+        period, after = steady.tabulated(level)
         if not math.isfinite(period):
             break
         remaining = comparator.burst * (1 + TIME_TOLERANCE) - moment
@@ -259,6 +289,57 @@ def search_trim(count_at, centre_power, slope, intercept, codes=CODES):
     best = min(range(codes), key=lambda code: (misses[code], abs(code - CENTRE_CODE)))
     if not math.isfinite(misses[best]):
         raise TrimError("no trim code gives a toggle at the window centre")
+    if best in (0, codes - 1):
+        raise TrimError(f"the trim search ends on end code {best}, so the trim range does not cover this corner")
+    return best
+
+
+def search_trim_falling(count_at, centre_power, slope, intercept, codes=CODES):
+    """The code that search_trim finds, read from a few codes where the count falls with the code.
+
+    The search halves the codes to the first one whose count lies on or
+    below the line, and reads outward from it while the miss stays the
+    least, so that ties go to the centre as in search_trim. A count seen to
+    rise with the code sends the search back to search_trim.
+    """
+    target = slope * centre_power + intercept
+    seen = {}
+
+    def count(code):
+        if code not in seen:
+            seen[code] = count_at(code)
+            _finite([], [seen[code]])
+        return seen[code]
+
+    def miss(code):
+        value = count(code)
+        return abs(math.log(value) - target) if value >= 1 else math.inf
+
+    def below(code):
+        value = count(code)
+        return value < 1 or math.log(value) <= target
+
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if below(middle):
+            high = middle
+        else:
+            low = middle + 1
+    near = [code for code in (low - 1, low) if 0 <= code < codes]
+    least = min(miss(code) for code in near)
+    if not math.isfinite(least):
+        raise TrimError("no trim code gives a toggle at the window centre")
+    tied = {code for code in near if miss(code) == least}
+    for step in (-1, 1):
+        code = min(tied) - 1 if step < 0 else max(tied) + 1
+        while 0 <= code < codes and miss(code) == least:
+            tied.add(code)
+            code += step
+    ordered = sorted(seen)
+    if any(count(later) > count(earlier) for earlier, later in zip(ordered, ordered[1:])):
+        return search_trim(count_at, centre_power, slope, intercept, codes)
+    best = min(tied, key=lambda code: abs(code - CENTRE_CODE))
     if best in (0, codes - 1):
         raise TrimError(f"the trim search ends on end code {best}, so the trim range does not cover this corner")
     return best

@@ -3,14 +3,13 @@
 # ------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-
-from .compare import POWERS, read_coupling
-from .ladder import KIT_LAW, STAGES, Ladder, ModelError, emf_amplitude, load_kit
+from .ladder import KIT_BIAS, KIT_LAW, STAGES, Ladder, ModelError, emf_amplitude, load_kit, read_coupling
 from .window import Design, conditions
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -31,13 +30,20 @@ POWER_PARAMETER = "power_dbm"
 # Replica current at tt, from the starting sizing of the window study
 REPLICA_CURRENT = Design().replica_current
 
+# The rectifier bench's two powers (dBm)
+POWERS = (-25, -35)
+
+# Passive section of the kit for a corner's resistor and capacitor corner
+SECTIONS = {"typ": "tt", "high": "hh", "low": "ll"}
+
 
 @dataclass(frozen=True)
 class Corner:
-    name:    str
-    process: str
-    temp:    float
-    vdd:     float
+    name:     str
+    process:  str
+    temp:     float
+    vdd:      float
+    passives: str = "tt"
 
 
 @dataclass(frozen=True)
@@ -72,7 +78,11 @@ def read_corners(path=LIMITS):
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"]))
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"{path}: a corner lacks a name, process, temp or vdd: {entry}") from error
-        found[corner.name] = corner
+        resistor, capacitor = entry.get("res", "typ"), entry.get("cap", "typ")
+        if resistor != capacitor or capacitor not in SECTIONS:
+            raise ModelError(f"{path}: corner {corner.name} takes res {resistor!r} and cap {capacitor!r}; "
+                             "the kit moves both together, as typ, low or high")
+        found[corner.name] = Corner(corner.name, corner.process, corner.temp, corner.vdd, SECTIONS[capacitor])
 
     levels = sorted(corner.vdd for corner in found.values())
     if any(later - earlier <= 2 * VDD_TOLERANCE for earlier, later in zip(levels, levels[1:])):
@@ -100,8 +110,12 @@ def replica_bias(kit, law, replica_current=REPLICA_CURRENT):
 # ------------------------------------------------------------------
 
 def warm_starts(corner_names=None, powers=POWERS, kit_path=KIT_LAW, coupling_path=COUPLING, limits_path=LIMITS,
-                replica_current=REPLICA_CURRENT):
-    """The pump and gate DC of every stage at each corner and bench power, at the corner's replica V_b."""
+                replica_current=REPLICA_CURRENT, bias_path=KIT_BIAS):
+    """The pump and gate DC of every stage at each corner and bench power, at the corner's replica V_b.
+
+    The extracted coupling is measured at tt, and each corner moves it to
+    its own MIM plates.
+    """
     corners = read_corners(limits_path)
     names = list(corners) if corner_names is None else list(corner_names)
     unknown = [name for name in names if name not in corners]
@@ -112,13 +126,14 @@ def warm_starts(corner_names=None, powers=POWERS, kit_path=KIT_LAW, coupling_pat
         raise ModelError(f"the rectifier bench runs {', '.join(f'{power:g}' for power in POWERS)} dBm, "
                          f"not {', '.join(f'{power:g}' for power in strange)} dBm")
 
-    kit = load_kit(kit_path)
-    coupling = read_coupling(coupling_path)
+    kit = load_kit(kit_path, bias_path)
+    typical = read_coupling(coupling_path)
     starts = []
     for name in names:
         corner = corners[name]
         law = corner_law(kit, corner)
         bias = replica_bias(kit, law, replica_current)
+        coupling = kit.corner_coupling(typical, corner.passives)
         ladder = Ladder(law, coupling, bias)
         for power in powers:
             amplitude = emf_amplitude(power) * coupling.pump_share
@@ -164,13 +179,14 @@ def deck_text(starts):
         "* Do not edit by hand.",
         "*",
         "* Each pump node starts where M1's averaged current into it equals M2's",
-        "* out of it with every output discharged, at the V_b that the bias's",
-        f"* replica gives at the corner when fed {replica * 1e9:g} nA PTAT at tt, read from the",
-        "* kit's own replica sweep. Both devices scale alike with V_b, so the",
-        "* levels do not depend on it. The model holds no rectified gate offset,",
-        "* so the gates keep their operating point at V_b and take no .ic. Without",
-        "* their own .ic the operating point would lift the hold nodes to the pump",
-        "* level, so they start at 0 V.",
+        "* out of it with every output discharged and each gate of M2 risen with",
+        "* its pump, at the V_b that the bias's replica gives at the corner when",
+        f"* fed {replica * 1e9:g} nA PTAT at tt, read from the kit's own replica sweep. The",
+        "* model takes the kit's pump DC at that V_b and the corner's MIM plates.",
+        "* The model holds no rectified gate offset, so the gates keep their",
+        "* operating point at V_b and take no .ic. Without their own .ic the",
+        "* operating point would lift the hold nodes to the pump level, so they",
+        "* start at 0 V.",
         "*",
         "* case  corner    vdd (V)  law       V_b (mV)  power (dBm)  pump, stage 1 (mV)  pump, stage 10 (mV)",
     ]
@@ -207,6 +223,46 @@ def deck_text(starts):
     return "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------
+# Reading a written deck back
+# ------------------------------------------------------------------
+
+_TERM = re.compile(r"abs\((\w+) - \(?(-?[0-9.]+)\)?\) < [0-9.e-]+ \? (\d+)")
+
+
+def _parameter(text, name, path):
+    found = re.findall(rf"(?m)^\.param {name} *= *\{{(.*)\}} *$", text)
+    if len(found) != 1:
+        raise ModelError(f"{path} sets {name} {len(found)} times, not once")
+    return found[0]
+
+
+def read_deck(path=DECK):
+    """The pump levels of a written deck, by corner vdd and power."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read the warm start {path}: {error}") from error
+    corners = {int(index): float(value) for name, value, index in _TERM.findall(_parameter(text, "warm_corner", path))
+               if name == "vdd"}
+    powers = {int(index): float(value) for name, value, index in _TERM.findall(_parameter(text, "warm_power", path))
+              if name == POWER_PARAMETER}
+    if not corners or not powers:
+        raise ModelError(f"{path} names no corner by vdd or no power by {POWER_PARAMETER}")
+    cases = {len(powers) * (corner - 1) + power: (vdd, level)
+             for corner, vdd in corners.items() for power, level in powers.items()}
+
+    levels = {}
+    for stage in range(1, STAGES + 1):
+        terms = re.findall(r"warm_case == (\d+) \? ([-+0-9.eE]+)", _parameter(text, f"warm_pump{stage}", path))
+        found = {int(case): float(value) for case, value in terms}
+        if sorted(found) != sorted(cases):
+            raise ModelError(f"{path}: warm_pump{stage} holds cases {sorted(found)}, not {sorted(cases)}")
+        for case, value in found.items():
+            levels.setdefault(cases[case], [0.0] * STAGES)[stage - 1] = value
+    return {key: tuple(value) for key, value in levels.items()}
+
+
 def write(path=DECK, **options):
     starts = warm_starts(**options)
     Path(path).write_text(deck_text(starts))
@@ -219,11 +275,12 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=COUPLING,
                         help="printed output of a rectifier_coupling run on the extracted netlist")
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--bias", type=Path, default=KIT_BIAS, help="the kit's bias table, written by make model")
     parser.add_argument("--out", type=Path, default=DECK)
     arguments = parser.parse_args(argv)
     try:
         starts = write(arguments.out, kit_path=arguments.kit, coupling_path=arguments.extracted,
-                       limits_path=arguments.limits)
+                       limits_path=arguments.limits, bias_path=arguments.bias)
     except ModelError as error:
         print(f"warm start: {error}", file=sys.stderr)
         return 1

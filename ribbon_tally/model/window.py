@@ -3,13 +3,11 @@
 # ------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
-import numpy as np
-
-from .ladder import Ladder, ModelError, emf_amplitude, load_kit
-from .timing import (CENTRE_CODE, CODES, Comparator, TrimError, burst_count, conformance_error, fit_line,
-                     search_trim, trim_steps, worst)
+from .ladder import PASSIVES, Ladder, ModelError, emf_amplitude
+from .timing import (BURST, CENTRE_CODE, CODES, Comparator, burst_count, conformance_error, first_toggle, fit_line,
+                     search_trim_falling, trim_steps, worst)
 
 TYPICAL           = "tt"
 LOCKED            = ("tt", "ss_cold", "ff_hot")
@@ -18,6 +16,11 @@ CURVE_POINTS      = 20001
 CURVE_HORIZON     = 40e-3
 CURVE_CEILING     = 0.09
 CONFORMANCE_LIMIT = 1.0
+
+# Curves of cycles that start with the pump charge carried run to this
+# multiple of the trip step, above the highest crossing that the input
+# high-pass's baseline can ask for.
+CARRY_HEADROOM = 2.5
 
 # Six times the first stage's input-referred RMS noise at 27 C, scaled
 # with temperature as kT/C noise is.
@@ -29,8 +32,16 @@ NOISE_TEMP  = 300.15
 OPEN_CIRCUIT_SHARE = 0.15
 BOTTOM_COUNT       = 8
 
-CHOSEN_BOTTOM = -30.0
+CHOSEN_BOTTOM = -29.0
 CHOSEN_WIDTH  = 20.0
+
+# The trim must cover the corners' spread of the rectifier's rate as the
+# benches measure it, with two codes to spare at each end and tt on the
+# centre code. These are S at -25 dBm over that at tt (Rectifier bench,
+# section 3), 3.46 dB of input from the rectifier alone. One code moves
+# ln N by the log of the trim ratio.
+BENCH_RATE  = {"ss_cold": 235.3 / 336.4, "ff_hot": 537.4 / 336.4}
+SPARE_CODES = 2
 
 # Temperature coefficients on the kit's res_xhigh_po model card, which
 # ngspice does not apply to a resistor whose value is an expression
@@ -45,14 +56,44 @@ CARD_SHEET     = {"tt": 2000.0, "hh": 2300.0, "ll": 1700.0}
 @dataclass(frozen=True)
 class Design:
     replica_current: float = 0.5e-9
-    trip:            float = 2.5e-3
-    trim_ratio:      float = 1.03
+    trip:            float = 3.5e-3
+    trim_ratio:      float = 1.045
     dead_time:       float = 100e-9
     dead_spread:     float = 0.3
     highpass:        float = 10e-3
     standby_pole:    float = 5.5e-6
     load_farad:      float = 48e-15
     coupling_share:  float = 0.95
+    pump_reset:      bool = True
+
+
+# ------------------------------------------------------------------
+# Trim range
+# ------------------------------------------------------------------
+
+def bench_codes(ratio, rates=BENCH_RATE):
+    """The trim code at which each benched corner would sit, with tt on the centre code."""
+    if not ratio > 1:
+        raise ModelError(f"trim ratio {ratio!r} must exceed 1")
+    return {name: CENTRE_CODE + math.log(rate) / math.log(ratio) for name, rate in rates.items()}
+
+
+def trim_shortfall(ratio, rates=BENCH_RATE):
+    """Why the trim range does not cover the benches' corner spread, or an empty string when it does."""
+    low, high = SPARE_CODES, CODES - 1 - SPARE_CODES
+    for name, code in bench_codes(ratio, rates).items():
+        if not low <= code <= high:
+            return (f"the trim at {ratio:g} per code puts {name} on code {code:.1f}, outside codes {low} to {high} "
+                    "that leave two to spare at each end")
+    return ""
+
+
+def least_trim_ratio(rates=BENCH_RATE, step=1e-3):
+    """The smallest trim ratio on a grid of step that covers the benches' corner spread."""
+    ratio = 1 + step
+    while trim_shortfall(ratio, rates):
+        ratio = round(ratio + step, 9)
+    return ratio
 
 
 # ------------------------------------------------------------------
@@ -64,6 +105,7 @@ class Condition:
     name:      str
     law:       object
     reference: float
+    coupling:  object = None
 
     @property
     def process_sign(self):
@@ -92,29 +134,32 @@ def card_drift(passives, temp):
     return 1 + tc1 * step + CARD_TC2 * step ** 2
 
 
-def conditions(kit, resistor_drift=False):
-    """Each condition of the kit law, with its reference current relative to the typical one.
+def conditions(kit, resistor_drift=False, coupling=None):
+    """Each condition of the kit law, with its reference current relative to the typical one and its coupling.
 
     The reference is PTAT over the resistor, I = n V_t ln(K) / R. The resistor
     is read at each condition's section and temperature. With resistor_drift
-    the model card's temperature coefficients are applied on top.
+    the model card's temperature coefficients are applied on top. The
+    coupling, the kit's schematic one unless another is given, is moved to
+    the MIM plates of the condition's passive section.
     """
     if TYPICAL not in kit.laws:
         raise ModelError("the kit law has no typical condition")
-    passives = {"tt": "tt", "ss": "hh", "ff": "ll"}
 
     def ohms(law):
-        key = resistor_key(passives[law.process], law.temp)
+        key = resistor_key(PASSIVES[law.process], law.temp)
         if key not in kit.resistors:
             raise ModelError(f"the kit law has no resistance {key}")
-        drift = card_drift(passives[law.process], law.temp) if resistor_drift else 1.0
+        drift = card_drift(PASSIVES[law.process], law.temp) if resistor_drift else 1.0
         return kit.resistors[key] * drift
 
+    base = kit.coupling if coupling is None else coupling
     typical = kit.laws[TYPICAL]
     found = {}
     for name, law in kit.laws.items():
         ratio = (law.thermal_voltage * law.slope_factor) / (typical.thermal_voltage * typical.slope_factor)
-        found[name] = Condition(name, law, ratio * ohms(typical) / ohms(law))
+        moved = kit.corner_coupling(base, PASSIVES[law.process])
+        found[name] = Condition(name, law, ratio * ohms(typical) / ohms(law), moved)
     return found
 
 
@@ -123,33 +168,43 @@ def conditions(kit, resistor_drift=False):
 # ------------------------------------------------------------------
 
 class CurveBank:
-    """Charging curves at each condition and power, at the 1 nA gate bias of the kit law."""
+    """Charging curves at each condition, power and gate bias, and the open-circuit voltage of each ladder."""
 
-    def __init__(self, kit, load_farad):
-        self.kit = kit
+    def __init__(self, conditions, load_farad):
+        self.conditions = conditions
         self.load_farad = load_farad
         self.curves = {}
         self.open = {}
 
-    def ladder(self, law):
-        return Ladder(law, self.kit.coupling, law.reference_gate, load_farad=self.load_farad)
+    def ladder(self, law, gate=None):
+        coupling = self.conditions[law.name].coupling
+        return Ladder(law, coupling, law.reference_gate if gate is None else gate, load_farad=self.load_farad)
 
-    def amplitude(self, power):
-        return emf_amplitude(power) * self.kit.coupling.pump_share
+    def amplitude(self, law, power):
+        return emf_amplitude(power) * self.conditions[law.name].coupling.pump_share
 
     def open_circuit(self, law, power):
+        """The ladder's open-circuit output, which the gate bias does not move."""
         key = (law.name, power)
         if key not in self.open:
-            self.open[key] = self.ladder(law).open_circuit(self.amplitude(power))
+            self.open[key] = self.ladder(law).open_circuit(self.amplitude(law, power))
         return self.open[key]
 
-    def curve(self, law, power):
-        key = (law.name, power)
+    def curve(self, law, power, gate=None):
+        key = (law.name, power, gate)
         if key not in self.curves:
             level = min(CURVE_CEILING, 0.9 * self.open_circuit(law, power))
-            charged = self.ladder(law).charge(self.amplitude(power), level, CURVE_HORIZON)
+            charged = self.ladder(law, gate).charge(self.amplitude(law, power), level, CURVE_HORIZON)
             self.curves[key] = charged.sample(CURVE_POINTS)
         return self.curves[key]
+
+    def carried(self, law, power, gate, trip, dead_time, first_end):
+        """Curves of the second cycle on when no reset empties the pump nodes."""
+        ceiling = min(CURVE_CEILING, 0.9 * self.open_circuit(law, power), CARRY_HEADROOM * trip)
+        if not trip < ceiling:
+            return []
+        return self.ladder(law, gate).carried(self.amplitude(law, power), trip, dead_time, ceiling, first_end, BURST,
+                                              horizon=CURVE_HORIZON)
 
 
 # ------------------------------------------------------------------
@@ -204,21 +259,19 @@ def window_powers(bottom, width, points=POWERS_PER_WINDOW):
 
 
 class Evaluator:
-    def __init__(self, kit, resistor_drift=False):
+    def __init__(self, kit, resistor_drift=False, coupling=None):
         self.kit = kit
-        self.conditions = conditions(kit, resistor_drift)
+        self.conditions = conditions(kit, resistor_drift, coupling)
         self.banks = {}
+        self.counts = {}
 
     def bank(self, design):
         if design.load_farad not in self.banks:
-            self.banks[design.load_farad] = CurveBank(self.kit, design.load_farad)
+            self.banks[design.load_farad] = CurveBank(self.conditions, design.load_farad)
         return self.banks[design.load_farad]
 
-    def speed(self, condition, design):
-        """Time scale of the rectifier at this condition, against its curve at the 1 nA bias."""
-        law = condition.law
-        gate = law.replica_gate(design.replica_current * condition.reference)
-        return math.exp(law.gate_factor * (gate - law.reference_gate))
+    def gate(self, condition, design):
+        return condition.law.replica_gate(design.replica_current * condition.reference)
 
     def comparator(self, condition, design, trip):
         scale = 1 / condition.reference
@@ -227,12 +280,35 @@ class Evaluator:
                           highpass=design.highpass, standby_pole=design.standby_pole * scale)
 
     def count(self, condition, design, power, trip):
-        times, output = self.bank(design).curve(condition.law, power)
-        return burst_count(times, output, self.comparator(condition, design, trip),
-                           speed=self.speed(condition, design))
+        """Toggles in a burst, with each pump node reset on dchg or, without the reset, its charge carried."""
+        if design.pump_reset:
+            return self._count(condition, design, power, trip)
+
+        # Carried cycles cost a ladder run each, so their counts are kept.
+        key = (condition.name, design, power, trip)
+        if key not in self.counts:
+            self.counts[key] = self._count(condition, design, power, trip)
+        return self.counts[key]
+
+    def _count(self, condition, design, power, trip):
+        bank, gate = self.bank(design), self.gate(condition, design)
+        times, output = bank.curve(condition.law, power, gate)
+        comparator = self.comparator(condition, design, trip)
+        later = []
+        if not design.pump_reset:
+            first, _ = first_toggle(times, output, comparator)
+            if first <= comparator.burst:
+                later = bank.carried(condition.law, power, gate, trip, comparator.dead_time, first)
+                if not later:
+                    raise ModelError(f"{condition.name}: a trip step of {trip * 1e3:.3g} mV leaves no room below "
+                                     f"the curve's ceiling at {power:g} dBm")
+        return burst_count(times, output, comparator, later=later)
 
     def evaluate(self, design, bottom, width, names=None):
         result = WindowResult(bottom, width, design)
+        shortfall = trim_shortfall(design.trim_ratio)
+        if shortfall:
+            result.failures.append(f"trim: {shortfall}")
         powers = result.powers
         steps = trim_steps(design.trip, design.trim_ratio)
         typical = self.conditions[TYPICAL]
@@ -267,7 +343,8 @@ class Evaluator:
                 cache[code] = self.count(condition, design, centre, steps[code]).count
             return cache[code]
 
-        found.code = CENTRE_CODE if name == TYPICAL else search_trim(count_at, centre, result.slope, result.intercept)
+        found.code = (CENTRE_CODE if name == TYPICAL
+                      else search_trim_falling(count_at, centre, result.slope, result.intercept))
         found.trip = steps[found.code]
         found.counts = [self.count(condition, design, power, found.trip).count for power in result.powers]
         open_circuit = self.bank(design).open_circuit(condition.law, result.powers[0])

@@ -61,6 +61,40 @@ def pseudo_resistor(library, kind, w, l, name=None):
     return _device(library, name, kind, w, l, "sgd", ["d", "s", "b"])
 
 
+def reset_pseudo_resistor(library, kind, w, l, switch_l, name=None):
+    """A pseudo-resistor with a reset switch beside it, the two sharing the diffusion of the d end.
+
+    The switch runs from d to s with its gate on g. Sharing the d end's
+    diffusion puts no more junction on d than the pseudo-resistor alone
+    has, so the switch adds no rectifying junction to the node it holds.
+    """
+    device = check_mos(kind, w, switch_l, 1)
+    if device.polarity != "p":
+        raise ParameterError(f"{kind}: a reset pseudo-resistor shares an n-well with its switch")
+    name = name or f"reset_{kind}_w{size_word(w)}_l{size_word(l)}_s{size_word(switch_l)}"
+    if library.find(name):
+        return library.find(name)
+    pseudo = pseudo_resistor(library, kind, w, l)
+    switch = mos(library, kind, w, switch_l)
+    drawing = library.new(name, ["d", "s", "g", "b"])
+
+    # switch turned over, its drain column on the pseudo-resistor's d column
+    drawing.place(pseudo)
+    shared = pseudo.terminal("d").box
+    placed = drawing.place(switch, shared.centre[0] + switch.terminal("d").box.centre[0], mirror=True, rotation=2)
+
+    # one source bus under both
+    source = pseudo.terminal("s").box.joined(placed.terminal("s").box)
+    drawing.box("met1", source)
+
+    drawing.terminal("d", "met1", shared)
+    drawing.terminal("s", "met1", source)
+    drawing.terminal("g", "met1", placed.terminal("g").box)
+    drawing.subcircuit.use(pseudo.subcircuit, "XR1", ["d", "s", "b"])
+    drawing.subcircuit.use(switch.subcircuit, "XS1", ["d", "g", "s", "b"])
+    return drawing.finish()
+
+
 def balanced_pseudo_resistor(library, kind, w, l, name=None):
     """A pseudo-resistor and its mirror image in parallel, each with its well on its own s end.
 

@@ -14,26 +14,28 @@ from ..drawing import Box, horizontal, pad, span, vertical
 from ..technology import GRID, rule
 from .guard import TAP_WIDTH, ntap_ring, ptap_ring
 from .mim import mim
-from .mos import mos, pseudo_resistor, series
+from .mos import mos, reset_pseudo_resistor, series
 
 
 @dataclass(frozen=True)
 class StageSizing:
-    rectifier_w:   float = 4.0
-    rectifier_l:   float = 0.15
-    coupling_side: float = 9.85
-    hold_side:     float = 9.85
-    gate_width:    float = 9.85
-    gate_length:   float = 4.85
-    switch_w:      float = 0.42
-    switch_l:      float = 0.15
-    pseudo_w:      float = 0.42
-    pseudo_l:      float = 1.0
+    rectifier_w:      float = 4.0
+    rectifier_l:      float = 0.15
+    coupling_side:    float = 9.85
+    hold_side:        float = 9.85
+    gate_width:       float = 9.85
+    gate_length:      float = 4.85
+    pump_gate_length: float = 6.35
+    switch_w:         float = 0.42
+    switch_l:         float = 0.15
+    pseudo_w:         float = 0.42
+    pseudo_l:         float = 1.0
+    reset_l:          float = 0.15
 
 
 STARTING = StageSizing()
 
-PORTS = ["rf", "in", "out", "vb", "dchg", "vss"]
+PORTS = ["rf", "in", "out", "vb", "dchg", "en", "vss"]
 
 
 # ------------------------------------------------------------------
@@ -73,7 +75,8 @@ def _jumper(drawing, start, end, y):
 def _riser(drawing, x, y, rail_y):
     """A metal 2 run from a metal 1 terminal to a metal 3 rail."""
     pad(drawing, x, y, "met1", "met2")
-    vertical(drawing, "met2", x, y, rail_y, JUMPER_WIDTH)
+    if y != rail_y:
+        vertical(drawing, "met2", x, y, rail_y, JUMPER_WIDTH)
     pad(drawing, x, rail_y, "met2", "met3")
 
 
@@ -84,10 +87,11 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
 
     rectifier = mos(library, "nfet_01v8_lvt", sizing.rectifier_w, sizing.rectifier_l)
     switch = series(library, "nfet_01v8", sizing.switch_w, sizing.switch_l, 2)
-    pseudo = pseudo_resistor(library, "pfet_01v8", sizing.pseudo_w, sizing.pseudo_l)
+    pseudo = reset_pseudo_resistor(library, "pfet_01v8", sizing.pseudo_w, sizing.pseudo_l, sizing.reset_l)
     coupling = mim(library, sizing.coupling_side, sizing.coupling_side)
     hold = mim(library, sizing.hold_side, sizing.hold_side)
     gate = mim(library, sizing.gate_width, sizing.gate_length)
+    gate_pump_mim = mim(library, sizing.gate_width, sizing.pump_gate_length)
 
     enclosure = rule("capm.met3_enclosure")
     capm_left = PLATE_LEFT + enclosure
@@ -124,6 +128,17 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
     upper = drawing.place(pseudo, pseudo_left - pseudo_outline.left, series_gate_y - pseudo_drain.centre[1])
     well_ring = ntap_ring(drawing, span([lower.bounds(), upper.bounds()]).grown(CLEARANCE))
 
+    # Rails, from the bottom: dchg, en, vss, vb and dchg again. dchg falls
+    # as en rises, and a dchg rail runs nearest each gate island, where its
+    # edge cancels part of the one that en brings through the reset
+    # switches. vss lies between en and vb.
+    middle = (lower.bounds().top + upper.bounds().bottom) // 2
+    dchg_y = middle - 2 * RAIL_PITCH
+    en_y = middle - RAIL_PITCH
+    vss_y = middle
+    vb_y = middle + RAIL_PITCH
+    upper_dchg_y = middle + 2 * RAIL_PITCH
+
     series_x = well_ring.right + WELL_MARGIN + WELL_GAP - outline.left
     series_device = drawing.place(rectifier, series_x, band_bottom)
     pump_gate = series_device.terminal("g").box.centre
@@ -148,7 +163,7 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
     # ------------------------------------------------------------------
 
     gate_pump_y = pump_gate[1] + ISLAND // 2 + clear
-    gate_pump_cap = drawing.place(gate, capm_left, gate_pump_y)
+    gate_pump_cap = drawing.place(gate_pump_mim, capm_left, gate_pump_y)
     coupling_y = gate_pump_cap.terminal("top").box.top + rule("capm.space") + 150
     coupling_cap = drawing.place(coupling, capm_left, coupling_y)
 
@@ -209,10 +224,7 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
     # Rails
     # ------------------------------------------------------------------
 
-    vb_y = (lower.bounds().top + upper.bounds().bottom) // 2
-    dchg_y = vb_y - RAIL_PITCH
-    vss_y = dchg_y - RAIL_PITCH
-    for y in (vss_y, dchg_y, vb_y):
+    for y in (dchg_y, en_y, vss_y, vb_y, upper_dchg_y):
         horizontal(drawing, "met3", y, 0, width, RAIL_WIDTH)
 
     # vss: the p-tap ring, the switch's source and the hold plate
@@ -227,10 +239,16 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
     pad(drawing, tab_x, ring.bottom + TAP_WIDTH // 2, "met1", "met2")
 
     # dchg and vb
-    _riser(drawing, *discharge.terminal("g").box.centre, dchg_y)
+    dchg_x, dchg_gate_y = discharge.terminal("g").box.centre
+    _riser(drawing, dchg_x, dchg_gate_y, upper_dchg_y)
+    pad(drawing, dchg_x, dchg_y, "met2", "met3")
     _riser(drawing, *lower.terminal("s").box.centre, vb_y)
     _riser(drawing, *upper.terminal("s").box.centre, vb_y)
     pad(drawing, well_ring.left + TAP_WIDTH // 2, vb_y, "met1", "met3")
+
+    # en
+    for placed in (lower, upper):
+        _riser(drawing, *placed.terminal("g").box.centre, en_y)
 
     # ------------------------------------------------------------------
     # Trunk
@@ -253,16 +271,17 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
     drawing.label("vss", "met3", Box(0, vss_y - 200, 400, vss_y + 200))
     drawing.label("dchg", "met3", Box(0, dchg_y - 200, 400, dchg_y + 200))
     drawing.label("vb", "met3", Box(0, vb_y - 200, 400, vb_y + 200))
+    drawing.label("en", "met3", Box(0, en_y - 200, 400, en_y + 200))
     drawing.terminal("outline", "", Box(0, 0, width, trunk.top))
 
     subcircuit = drawing.subcircuit
     subcircuit.use(coupling.subcircuit, "XC1", ["rf", "pump"])
     subcircuit.use(hold.subcircuit, "XC2", ["out", "vss"])
     subcircuit.use(gate.subcircuit, "XC3", ["gs", "in"])
-    subcircuit.use(gate.subcircuit, "XC4", ["gd", "pump"])
+    subcircuit.use(gate_pump_mim.subcircuit, "XC4", ["gd", "pump"])
     subcircuit.use(rectifier.subcircuit, "XM1", ["in", "gs", "pump", "vss"])
     subcircuit.use(rectifier.subcircuit, "XM2", ["pump", "gd", "out", "vss"])
-    subcircuit.use(pseudo.subcircuit, "XR1", ["gs", "vb", "vb"])
-    subcircuit.use(pseudo.subcircuit, "XR2", ["gd", "vb", "vb"])
+    subcircuit.use(pseudo.subcircuit, "XR1", ["gs", "vb", "en", "vb"])
+    subcircuit.use(pseudo.subcircuit, "XR2", ["gd", "vb", "en", "vb"])
     subcircuit.use(switch.subcircuit, "XS1", ["out", "dchg", "vss", "vss"])
     return drawing.finish()

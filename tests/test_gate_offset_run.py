@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------
+# test_gate_offset_run.py   burst sequence against a kit transient
+# ------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ribbon_tally.measure import gate_offset
+from ribbon_tally.measure.gate_offset import Characteristic, GateRate, burst_offsets, simulate
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIBRARY = Path(PDK_ROOT) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+GATE_SWING = 0.157       # V, the gate of stage 1 at -10 dBm, ff_hot
+COUPLING   = 100e-15     # F, from the drive to the gate
+GROUND     = 30e-15      # F, from the gate to ground
+DRIVE_HZ   = 1e4
+VB         = 0.25
+
+# The pseudo-resistor and its reset switch as the characteristic deck
+# copies them, their gate driven at 10 kHz, where the devices are still
+# quasi-static, in 1 ms bursts 10 ms apart from a gate at vb.
+TRANSIENT_DECK = """\
+burst sequence of the reset pseudo-resistor at 10 kHz
+.include {header}
+.options gmin=1e-30 abstol=1e-20 reltol=1e-6
+
+vcopy   copy_vb    0         {vb}
+ven     copy_en    0         {vdd}
+bdrive  drive      copy_vb   v = {drive} * sin(2 * pi * {frequency} * time) * ((time - {period} * floor(time / {period})) < {on})
+cdrive  drive      gate      {coupling}
+cground gate       0         {ground}
+
+xcopy1  mid        mid       copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
+xcopy2  gate       mid       mid       copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
+xcopy3  copy_vb    copy_en   gate      copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
+
+.ic v(gate)={vb} v(mid)={vb} v(drive)={vb}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(gate) v(copy_vb)
+tran 2u {stop} 0 2u uic
+let offset = v(gate) - v(copy_vb)
+wrdata sequence.txt offset
+.endc
+
+.end
+"""
+
+
+def test_burst_sequence_matches_a_transient_at_ff_hot(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ff_hot\n.lib {LIBRARY} ff\n.temp 85\n.param vdd=1.98\n")
+
+    # calculation
+    simulate(tmp_path, "characteristic", gate_offset.characteristic_deck(header))
+    characteristic = Characteristic.read(tmp_path / gate_offset.TABLE_FILE)
+    share = gate_offset.read_share(tmp_path / gate_offset.SHARE_FILE)
+    capacitance = COUPLING + GROUND
+    first, last = burst_offsets(GateRate(characteristic, GATE_SWING, share, capacitance),
+                                GateRate(characteristic, 0.0, share, capacitance))
+
+    # transient
+    stop = (gate_offset.BURSTS - 1) * gate_offset.BURST_PERIOD + gate_offset.BURST_ON
+    deck = TRANSIENT_DECK.format(header=header, vb=VB, vdd=1.98, drive=GATE_SWING * capacitance / COUPLING,
+                                 frequency=DRIVE_HZ, period=gate_offset.BURST_PERIOD, on=gate_offset.BURST_ON,
+                                 coupling=COUPLING, ground=GROUND, stop=stop)
+    simulate(tmp_path, "sequence", deck)
+    table = gate_offset.read_columns(tmp_path / "sequence.txt", ("time", "offset"))
+    ran_first = float(np.interp(gate_offset.BURST_ON, table["time"], table["offset"]))
+    ran_last = float(np.interp(stop, table["time"], table["offset"]))
+
+    # Each burst ends where the drive crosses nil, so the gate there sits at
+    # its DC. The calculation puts the middle node at its level at once,
+    # while in the run it takes about half a millisecond at ff_hot to get
+    # there, so the first burst ends 14 % short of the calculation and the
+    # tenth within 1 %.
+    assert first < 0 and last < first
+    assert ran_first == pytest.approx(first, rel=0.2)
+    assert ran_last == pytest.approx(last, rel=0.05)
