@@ -31,23 +31,20 @@ burst sequence of the reset pseudo-resistor at 10 kHz
 vcopy   copy_vb    0         {vb}
 ven     copy_en    0         {vdd}
 bdrive  drive      copy_vb   v = {drive} * sin(2 * pi * {frequency} * time) * ((time - {period} * floor(time / {period})) < {on})
-cdrive  drive      gate      {coupling}
-cground gate       0         {ground}
+cdrive  drive      copy_gate {coupling}
+cground copy_gate  0         {ground}
 
-xcopy1  mid        mid       copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
-xcopy2  gate       mid       mid       copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
-xcopy3  copy_vb    copy_en   gate      copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
-
-.ic v(gate)={vb} v(mid)={vb} v(drive)={vb}
+{copies}
+.ic v(copy_gate)={vb} v(copy_mid)={vb} v(drive)={vb}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(gate) v(copy_vb)
+save v(copy_gate) v(copy_vb)
 tran 2u {stop} 0 2u uic
-let offset = v(gate) - v(copy_vb)
+let offset = v(copy_gate) - v(copy_vb)
 wrdata sequence.txt offset
 .endc
 
@@ -71,7 +68,8 @@ def test_burst_sequence_matches_a_transient_at_ff_hot(tmp_path):
     stop = (gate_offset.BURSTS - 1) * gate_offset.BURST_PERIOD + gate_offset.BURST_ON
     deck = TRANSIENT_DECK.format(header=header, vb=VB, vdd=1.98, drive=GATE_SWING * capacitance / COUPLING,
                                  frequency=DRIVE_HZ, period=gate_offset.BURST_PERIOD, on=gate_offset.BURST_ON,
-                                 coupling=COUPLING, ground=GROUND, stop=stop)
+                                 coupling=COUPLING, ground=GROUND, stop=stop,
+                                 copies=gate_offset.COPIES)
     simulate(tmp_path, "sequence", deck)
     table = gate_offset.read_columns(tmp_path / "sequence.txt", ("time", "offset"))
     ran_first = float(np.interp(gate_offset.BURST_ON, table["time"], table["offset"]))

@@ -430,7 +430,12 @@ rusage time
 # Gate and middle node are both held by sources, so no node floats. The
 # inductor holds the middle node's DC and leaves it free at RF, where its
 # share of the gate swing is set by capacitance.
-#
+COPIES = """\
+xcopy1  copy_mid   copy_mid  copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
+xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
+xcopy3  copy_vb    copy_en   copy_gate copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
+"""
+
 # The currents are summed from each device's channel and junction
 # currents. A source's own current carries a rounding floor near 1e-20 A,
 # which is above the whole characteristic at ss_cold. The kit reports the
@@ -450,10 +455,7 @@ vgate   copy_gate  copy_vb   dc 0 ac 1
 vmid    copy_hold  copy_vb   0
 lmid    copy_hold  copy_mid  1e15
 
-xcopy1  copy_mid   copy_mid  copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
-xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
-xcopy3  copy_vb    copy_en   copy_gate copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
-
+{copies}
 * Each gate's capacitance without its wiring, the gate MIM with its other
 * plate held and the rectifying device with its channel held
 vdrain  cap_gd     0         dc {vb} ac 0
@@ -525,7 +527,7 @@ COPY_DEVICES = ("@m.xcopy1.msky130_fd_pr__pfet_01v8", "@m.xcopy2.msky130_fd_pr__
 def characteristic_deck(header, vb=VB, reach=0.45, step=0.005, sizing=STARTING):
     saved = " ".join(f"{device}[{value}]" for device in COPY_DEVICES for value in ("id", "ibd", "ibs"))
     return CHARACTERISTIC_DECK.format(header=header, vb=vb, reach=reach, step=step, table=TABLE_FILE, share=SHARE_FILE,
-                                      capacitance=CAPACITANCE_FILE, saved=saved, device1=COPY_DEVICES[0],
+                                      capacitance=CAPACITANCE_FILE, copies=COPIES, saved=saved, device1=COPY_DEVICES[0],
                                       device2=COPY_DEVICES[1], device3=COPY_DEVICES[2],
                                       drain_mim_w=sizing.gate_width, drain_mim_l=sizing.pump_gate_length,
                                       source_mim_w=sizing.gate_width, source_mim_l=sizing.gate_length,

@@ -18,13 +18,13 @@ ANODES         = ("pump1", "pump10", "input10")
 OP_COLUMNS     = ("vdd", "vb", "headroom") + ANODES
 VB_COLUMNS     = ("frequency", "vb_share")
 RAMP_COLUMNS   = ("time", "supply", "enable", "vb") + GATES + ANODES
+OP_FILE        = "rectifier_powerup_op.txt"
+VB_FILE        = "rectifier_powerup_vb.txt"
+RAMP_FILE      = "rectifier_powerup.txt"
 
 # The anode of each gate's device, which its gate MIM also couples it to.
 # The first stage's input is vss.
 ANODE_OF = {"gate_d1": "pump1", "gate_s1": None, "gate_d10": "pump10", "gate_s10": "input10"}
-OP_FILE        = "rectifier_powerup_op.txt"
-VB_FILE        = "rectifier_powerup_vb.txt"
-RAMP_FILE      = "rectifier_powerup.txt"
 
 READ_AFTER     = 1e-3      # s after the supply reaches its level
 SETTLED_AFTER  = 4e-3      # s after the supply reaches its level, where vb has settled
