@@ -23,8 +23,9 @@ rectifier power-up bench
 * holds, and en rises 950 us after the ramp. The post reads the gates
 * 1 ms after the ramp. The dc values of the supply and the enable serve
 * the operating point, the enabled detector without RF.
-.param ramp   = 10u
-.param enable = {ramp + 950u}
+.param ramp     = 10u
+.param enable   = {ramp + 950u}
+.csparam run_end = {ramp + 2.01m}
 vvdd     vdd      0   dc {vdd} pwl(0 0 {ramp} {vdd})
 venable  control  0   dc 1 pwl(0 0 {enable} 0 {enable + 10n} 1)
 
@@ -77,14 +78,14 @@ wrdata rectifier_powerup_vb.txt vb_share
 
 * Ramp from every node at nil. ngspice parses ITL5 and ignores it, so only
 * a breakpoint bounds the count of time steps, and the post refuses a run
-* that stops short of its end. The run goes on to 4 ms, where vb has
-* settled. No DC current flows through the gates' pseudo-resistors at the
-* operating point, so vb there is each gate's level, at gmin 1e-30, which
-* the operating point above cannot reach.
+* that stops short of its end. The run goes on to 2 ms after the ramp,
+* where vb has settled. No DC current flows through the gates'
+* pseudo-resistors at the operating point, so vb there is each gate's
+* level, at gmin 1e-30, which the operating point above cannot reach.
 option gmin=1e-30
 stop after 40000
 save v(vdd) v(en) v(vb) v(xdut.x1.gd) v(xdut.x1.gs) v(xdut.x10.gd) v(xdut.x10.gs) v(xdut.x1.pump) v(xdut.x10.pump) v(xdut.s9)
-tran 100n 4.01m 0 2u uic
+tran 100n $&run_end 0 2u uic
 let supply    = v(vdd)
 let enable    = v(en)
 let vb        = v(vb)

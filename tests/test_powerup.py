@@ -2,6 +2,7 @@
 # test_powerup.py   rectifier power-up bench measurement
 # ------------------------------------------------------------------
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -17,7 +18,7 @@ VDD    = 1.8
 VB     = 0.211
 RAMP   = 10e-6
 ENABLE = RAMP + 950e-6
-STOP   = RAMP + 4.01e-3
+STOP   = RAMP + 2.01e-3
 
 
 def bound_mv():
@@ -102,6 +103,23 @@ def test_step_that_anode_and_gate_share_is_no_error(tmp_path):
     assert found["gate_level_mv"] == pytest.approx(4.0, rel=1e-3)
 
 
+# ------------------------------------------------------------------
+# Rate estimate
+# ------------------------------------------------------------------
+
+def test_rate_follows_the_mean_gate_error(tmp_path):
+    finals = {"gate_d1": -4e-3, "gate_s1": -2e-3, "gate_d10": 0.0, "gate_s10": 2e-3}
+    found = figures(write_run(tmp_path, finals))
+    assert found["rate_m25dbm_pct"] == pytest.approx(100 * math.exp(powerup.RATE_PER_VOLT * -1e-3), rel=1e-6)
+    assert found["gate_error_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift, below", [(-0.275, 0.1), (0.0, 100.01)])
+def test_rate_of_gates_far_below_vanishes(tmp_path, shift, below):
+    finals = {gate: shift for gate in powerup.GATES}
+    assert figures(write_run(tmp_path, finals))["rate_m25dbm_pct"] < below
+
+
 def test_run_that_ends_early_fails(tmp_path):
     with pytest.raises(MeasureError, match="short of the read"):
         figures(write_run(tmp_path, stop=RAMP + 0.9e-3, enable=RAMP + 0.5e-3))
@@ -148,7 +166,7 @@ def test_missing_operating_point_fails(tmp_path):
 
 def test_run_that_stops_before_vb_settles_fails(tmp_path):
     with pytest.raises(MeasureError, match="settled level"):
-        figures(write_run(tmp_path, stop=RAMP + 2e-3))
+        figures(write_run(tmp_path, stop=RAMP + 1.99e-3))
 
 
 def test_truncated_case_fails(tmp_path):

@@ -27,11 +27,17 @@ RAMP_FILE      = "rectifier_powerup.txt"
 ANODE_OF = {"gate_d1": "pump1", "gate_s1": None, "gate_d10": "pump10", "gate_s10": "input10"}
 
 READ_AFTER     = 1e-3      # s after the supply reaches its level
-SETTLED_AFTER  = 4e-3      # s after the supply reaches its level, where vb has settled
+SETTLED_AFTER  = 2e-3      # s after the supply reaches its level, where vb has settled
 SETTLED_SHARE  = 0.999     # of the final supply, where the ramp ends
 START_LIMIT    = 1e-3      # V, every node at the run's first point
 EDGE_WINDOW    = 2e-6      # s either side of the en edge, for the step it leaves
 SWING_POWER    = -10       # dBm, the top of the window
+
+# d(ln S)/dV for a shift common to every gate at -25 dBm, the largest of
+# the model's three corners (ss_cold, make gate-bound). The rate estimate
+# applies it to the mean bias error of the four gates read, so it is the
+# model's figure, not a run under RF.
+RATE_PER_VOLT  = 33.0
 
 # pg of the bias lies 0.53 V to 0.82 V below vdd at its live point and near
 # vdd at its zero-current point, as the rectifier bench checks.
@@ -139,6 +145,8 @@ def figures(folder):
         resets.append(abs(reset) * 1e3)
         steps.append(abs(step) * 1e3)
     found["gate_error_mv"] = max(errors)
+    mean_error = sum(found[f"{gate}_error_mv"] for gate in GATES) / len(GATES)
+    found["rate_m25dbm_pct"] = 100 * math.exp(RATE_PER_VOLT * mean_error * 1e-3)
     found["gate_level_mv"] = max(levels)
     found["gate_reset_mv"] = max(resets)
     found["gate_step_mv"] = max(steps)
