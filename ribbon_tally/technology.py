@@ -110,7 +110,8 @@ RULES = {
     "implant.enclosure":     125,   # nsd.5a, psd.5a
     "lvtn.width":            380,   # lvtn.1a
     "lvtn.gate_enclosure":   180,   # lvtn.4b
-    "lvtn.fet_space":        360,   # lvtn.3a
+    "lvtn.fet_space":        360,   # lvtn.3a + lvtn.4b
+    "lvtn.fet_sd_space":     415,   # lvtn.3b + lvtn.4b
 
     # local interconnect
     "li.width":              170,   # li.1
@@ -231,7 +232,8 @@ class MosKind:
 
 
 # Finger sizes are those the kit's models are binned for; ngspice finds
-# no model outside them.
+# no model outside them. The low-threshold pFET's bins start at an L of
+# 0.35 um, which is also its shortest gate in the rules (poly.1b).
 MOS_KINDS = {
     "nfet_01v8": MosKind(
         "nfet_01v8", "sky130_fd_pr__nfet_01v8", "n",
@@ -242,6 +244,9 @@ MOS_KINDS = {
     "pfet_01v8": MosKind(
         "pfet_01v8", "sky130_fd_pr__pfet_01v8", "p",
         420, 100000, 150, 20000, "psdm"),
+    "pfet_01v8_lvt": MosKind(
+        "pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",
+        420, 100000, 350, 20000, "psdm", "lvtn"),
 }
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"

@@ -24,12 +24,9 @@ def drawn_devices(part):
         if gate.num_points() != 4:
             raise ValueError(f"{part.name}: a gate at {box} is not a rectangle")
         probe = kdb.Region(box)
-        if not (_region(cell, layout, "psdm") & probe).is_empty():
-            model = "sky130_fd_pr__pfet_01v8"
-        elif not (_region(cell, layout, "lvtn") & probe).is_empty():
-            model = "sky130_fd_pr__nfet_01v8_lvt"
-        else:
-            model = "sky130_fd_pr__nfet_01v8"
+        polarity = "p" if not (_region(cell, layout, "psdm") & probe).is_empty() else "n"
+        threshold = "_lvt" if not (_region(cell, layout, "lvtn") & probe).is_empty() else ""
+        model = f"sky130_fd_pr__{polarity}fet_01v8{threshold}"
         found[(model, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
     for plate in _region(cell, layout, "capm").merged().each():
         box = plate.bbox()

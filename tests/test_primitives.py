@@ -50,6 +50,12 @@ def test_series_and_pseudo_resistor_match_drawing():
         ("d", "g", "n1", "b"), ("n1", "g", "n2", "b"), ("n2", "g", "s", "b")]
 
 
+def test_low_threshold_pfet_matches_drawing():
+    part = mos(Library(), "pfet_01v8_lvt", 0.42, 0.35)
+    assert netlist_devices(part) == drawn_devices(part)
+    assert drawn_devices(part) == {("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35): 1}
+
+
 def test_reset_switch_shares_the_gate_end_diffusion():
     library = Library()
     part = reset_pseudo_resistor(library, "pfet_01v8", 0.42, 1.0, 0.15)
@@ -95,6 +101,7 @@ def test_sweep_configuration_lists_every_swept_cell():
     ("nfet_01v8", 0.42, 0.14, 1, r"l = 0\.14 um is outside 0\.15 um to 20 um"),
     ("pfet_01v8", 0.42, 20.5, 1, r"l = 20\.5 um is outside 0\.15 um to 20 um"),
     ("pfet_01v8", 100.5, 1.0, 1, r"w = 100\.5 um is outside"),
+    ("pfet_01v8_lvt", 0.42, 0.15, 1, r"l = 0\.15 um is outside 0\.35 um to 20 um"),
     ("nfet_01v8", 0.4225, 0.15, 1, r"w = 0\.4225 um is off the 5 nm grid"),
     ("nfet_01v8", "wide", 0.15, 1, r"w = .wide. is not a number of um"),
     ("nfet_01v8", 1.0, 0.15, 0, r"fingers = 0 is not a whole number from 1 to 64"),
