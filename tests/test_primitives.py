@@ -17,7 +17,7 @@ from ribbon_tally.primitives.mim import mim
 from ribbon_tally.primitives.mos import mos, pseudo_resistor, reset_pseudo_resistor, series
 from ribbon_tally.primitives.rectifier_stage import rectifier_stage
 from ribbon_tally.primitives.sweep import mim_cases, mim_test, mos_cases, mos_test, swept_names
-from ribbon_tally.technology import LAYERS, ParameterError
+from ribbon_tally.technology import LAYERS, ParameterError, rule
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,18 +56,45 @@ def test_low_threshold_pfet_matches_drawing():
     assert drawn_devices(part) == {("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35): 1}
 
 
-def test_reset_switch_shares_the_gate_end_diffusion():
+def _merged(library, part, layer):
+    return kdb.Region(part.cell.begin_shapes_rec(library.layout.find_layer(*LAYERS[layer]))).merged()
+
+
+@pytest.mark.parametrize("switch_kind, switch_l, name", [
+    ("pfet_01v8", 0.15, "reset_pfet_01v8_w0p42_l1_pfet_01v8_l0p15"),
+    ("pfet_01v8_lvt", 0.35, "reset_pfet_01v8_w0p42_l1_pfet_01v8_lvt_l0p35"),
+])
+def test_reset_switch_shares_the_gate_end_diffusion(switch_kind, switch_l, name):
     library = Library()
-    part = reset_pseudo_resistor(library, "pfet_01v8", 0.42, 1.0, 0.15)
+    part = reset_pseudo_resistor(library, "pfet_01v8", 0.42, 1.0, switch_l, switch_kind)
+    assert part.name == name
     assert netlist_devices(part) == drawn_devices(part)
+    assert drawn_devices(part)[(f"sky130_fd_pr__{switch_kind}", 0.42, switch_l)] == 1
     assert list(part.subcircuit.ports) == ["d", "s", "g", "b"]
-    diffusion = kdb.Region(part.cell.begin_shapes_rec(library.layout.find_layer(*LAYERS["diff"]))).merged()
-    assert diffusion.count() == 1
+    assert _merged(library, part, "diff").count() == 1
 
 
-def test_reset_pseudo_resistor_refuses_nfets():
-    with pytest.raises(ParameterError, match="n-well"):
-        reset_pseudo_resistor(Library(), "nfet_01v8", 0.42, 1.0, 0.15)
+def test_low_threshold_reset_switch_keeps_its_lvtn_off_the_pseudo_resistor():
+    library = Library()
+    part = reset_pseudo_resistor(library, "pfet_01v8", 0.42, 1.0, 0.35, "pfet_01v8_lvt")
+    lvtn = _merged(library, part, "lvtn")
+    gates = _merged(library, part, "diff") & _merged(library, part, "poly")
+    low, plain = gates & lvtn, gates - lvtn
+    assert low.count() == 1 and plain.count() == 2
+    assert lvtn.enclosing_check(low, rule("lvtn.gate_enclosure")).is_empty()
+    assert lvtn.separation_check(plain, rule("lvtn.fet_sd_space") - rule("lvtn.gate_enclosure")).is_empty()
+    assert low.separation_check(plain, rule("lvtn.fet_sd_space")).is_empty()
+    assert not low.separation_check(plain, rule("lvtn.fet_sd_space") + 5).is_empty()
+
+
+@pytest.mark.parametrize("kind, switch_kind, message", [
+    ("nfet_01v8", None, "n-well"),
+    ("pfet_01v8", "nfet_01v8", "n-well"),
+    ("pfet_01v8_lvt", "pfet_01v8", "lvtn of the pseudo-resistor would reach over"),
+])
+def test_reset_pseudo_resistor_refuses(kind, switch_kind, message):
+    with pytest.raises(ParameterError, match=message):
+        reset_pseudo_resistor(Library(), kind, 0.42, 1.0, 0.35, switch_kind)
 
 
 def test_rectifier_matches_drawing():

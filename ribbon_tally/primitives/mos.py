@@ -61,21 +61,39 @@ def pseudo_resistor(library, kind, w, l, name=None):
     return _device(library, name, kind, w, l, "sgd", ["d", "s", "b"])
 
 
-def reset_pseudo_resistor(library, kind, w, l, switch_l, name=None):
+def reset_pseudo_resistor(library, kind, w, l, switch_l, switch_kind=None, name=None):
     """A pseudo-resistor with a reset switch beside it, the two sharing the diffusion of the d end.
 
-    The switch runs from d to s with its gate on g. Sharing the d end's
-    diffusion puts no more junction on d than the pseudo-resistor alone
-    has, so the switch adds no rectifying junction to the node it holds.
+    The switch runs from d to s with its gate on g, and is of kind unless
+    switch_kind names another pFET. Sharing the d end's diffusion puts no
+    more junction on d than the pseudo-resistor alone has, so the switch
+    adds no rectifying junction to the node it holds.
     """
-    device = check_mos(kind, w, switch_l, 1)
-    if device.polarity != "p":
-        raise ParameterError(f"{kind}: a reset pseudo-resistor shares an n-well with its switch")
-    name = name or f"reset_{kind}_w{size_word(w)}_l{size_word(l)}_s{size_word(switch_l)}"
+    switch_kind = switch_kind or kind
+    pseudo_device = check_mos(kind, w, l, 2)
+    switch_device = check_mos(switch_kind, w, switch_l, 1)
+    for device in (pseudo_device, switch_device):
+        if device.polarity != "p":
+            raise ParameterError(f"{device.name}: a reset pseudo-resistor shares an n-well with its switch")
+    if pseudo_device.threshold and pseudo_device.threshold != switch_device.threshold:
+        raise ParameterError(
+            f"{kind}: the {pseudo_device.threshold} of the pseudo-resistor would reach over the gate of a "
+            f"{switch_kind} switch")
+    name = name or f"reset_{kind}_w{size_word(w)}_l{size_word(l)}_{switch_kind}_l{size_word(switch_l)}"
     if library.find(name):
         return library.find(name)
+
+    # A switch of another threshold has its lvtn stop 0.18 um past its own
+    # gate, off the pseudo-resistor's. The shared end grows to the spacing
+    # that lvtn.3b and lvtn.4b set between the two gates.
+    end_length = SOURCE_DRAIN
+    if switch_device.threshold != pseudo_device.threshold:
+        end_length = max(SOURCE_DRAIN, rule("lvtn.fet_space"), rule("lvtn.fet_sd_space"))
+    switch_name = mos_name(switch_kind, w, switch_l, 1)
+    if end_length != SOURCE_DRAIN:
+        switch_name += f"_e{size_word(um(end_length))}"
     pseudo = pseudo_resistor(library, kind, w, l)
-    switch = mos(library, kind, w, switch_l)
+    switch = _device(library, switch_name, switch_kind, w, switch_l, "sd", ["d", "g", "s", "b"], end_length)
     drawing = library.new(name, ["d", "s", "g", "b"])
 
     # switch turned over, its drain column on the pseudo-resistor's d column
@@ -144,7 +162,8 @@ def balanced_pseudo_resistor(library, kind, w, l, name=None):
     return drawing.finish()
 
 
-def _device(library, name, kind, w, l, columns, ports):
+def _device(library, name, kind, w, l, columns, ports, end_length=SOURCE_DRAIN):
+    """The fingers of one diffusion, which reaches end_length nm past the last gate."""
     if library.find(name):
         return library.find(name)
     device = mos_kind(kind)
@@ -152,13 +171,19 @@ def _device(library, name, kind, w, l, columns, ports):
     width, length = nm(w), nm(l)
     fingers = len(columns) - 1
     pitch = length + SOURCE_DRAIN
-    right = fingers * length + (fingers + 1) * SOURCE_DRAIN
+    last_gate_right = fingers * pitch
+    right = last_gate_right + end_length
 
     # diffusion and implants
     diffusion = drawing.box("diff", Box(0, 0, right, width))
     drawing.box(device.implant, diffusion.grown(rule("implant.enclosure")))
     if device.threshold:
-        drawing.box(device.threshold, diffusion.grown(rule("lvtn.gate_enclosure")))
+        threshold = diffusion.grown(rule("lvtn.gate_enclosure"))
+        # a lengthened end is shared with a gate of another threshold
+        if end_length != SOURCE_DRAIN:
+            threshold = Box(threshold.left, threshold.bottom,
+                            last_gate_right + rule("lvtn.gate_enclosure"), threshold.top)
+        drawing.box(device.threshold, threshold)
     if device.polarity == "p":
         drawing.box("nwell", diffusion.grown(rule("diff.nwell_enclosure")))
 
@@ -198,6 +223,8 @@ def _device(library, name, kind, w, l, columns, ports):
         if role == "-":
             continue
         left = column * pitch + (SOURCE_DRAIN - licon) // 2
+        if column == fingers:
+            left += end_length - SOURCE_DRAIN
         drawing.boxes("licon", [box.moved(left, 0) for box in contacts])
         drawing.box("li", Box(left, strip_bottom, left + licon, strip_top))
         drawing.boxes("mcon", [box.moved(left, 0) for box in mcons])
