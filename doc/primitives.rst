@@ -24,20 +24,27 @@ the sweep and the figures.
 2. MOS devices
 ==============
 
-``mos`` draws nfet_01v8, nfet_01v8_lvt or pfet_01v8 as equal fingers on one
-diffusion, with the source columns joined on a metal 1 bus below and the
-drain columns on one above. ``series`` draws fingers in series on one
-diffusion with a common gate, as in the rectifier's cascode discharge
-switch, and ``pseudo_resistor`` draws two fingers in series whose gates are
-tied to the diffusion between them. ``reset_pseudo_resistor`` adds a
-pfet_01v8 reset switch beside a pseudo-resistor, turned over so that its
-drain column is the pseudo-resistor's gate-end column, the two sharing that
-diffusion. ``balanced_pseudo_resistor`` puts a
-pfet_01v8 pseudo-resistor in parallel with its mirror image, each half in
-an n-tap ring of its own whose well is tied to that half's source end, so
-that its current is an odd function of the voltage across it (Rectifier
-bench, section 6). A finger is 0.42 µm to 100 µm wide and 0.15 µm to 20 µm
-long, the sizes for which the kit's models are binned.
+``mos`` draws nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt as equal
+fingers on one diffusion, with the source columns joined on a metal 1 bus
+below and the drain columns on one above. ``series`` draws fingers in
+series on one diffusion with a common gate, as in the rectifier's cascode
+discharge switch, and ``pseudo_resistor`` draws two fingers in series whose
+gates are tied to the diffusion between them. ``reset_pseudo_resistor``
+adds a reset switch beside a pseudo-resistor, turned over so that its drain
+column is the pseudo-resistor's gate-end column, the two sharing that
+diffusion. The switch may be another kind of pFET than the pseudo-resistor.
+The rectifier stage uses a pfet_01v8_lvt switch of 0.42 µm by 0.35 µm
+beside a pfet_01v8 pseudo-resistor of 0.42 µm by 1 µm. The switch's lvtn
+reaches 0.18 µm past its gate and stops short of the pseudo-resistor's
+gate, and the shared diffusion grows from 0.29 µm to 0.415 µm between the
+two gates, the spacing that lvtn.3b and lvtn.4b set together.
+``balanced_pseudo_resistor`` puts a pfet_01v8 pseudo-resistor in parallel
+with its mirror image, each half in an n-tap ring of its own whose well is
+tied to that half's source end, so that its current is an odd function of
+the voltage across it (Rectifier bench, section 6). A finger is 0.42 µm to
+100 µm wide and 0.15 µm to 20 µm long, the sizes for which the kit's models
+are binned. A pfet_01v8_lvt finger is at least 0.35 µm long, its shortest
+bin and its shortest gate in the rules.
 
 3. MIM capacitor
 ================

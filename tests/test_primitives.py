@@ -105,6 +105,7 @@ def test_rectifier_matches_drawing():
     assert netlist_devices(block) == drawn_devices(block)
     assert sum(drawn_devices(block).values()) == 10 * 14
     assert ("sky130_fd_pr__nfet_01v8_lvt", 4.0, 0.15) in drawn_devices(block)
+    assert drawn_devices(stage)[("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35)] == 2
 
 
 def test_netlists_repeat_instances_instead_of_multiplying():

@@ -30,7 +30,8 @@ class StageSizing:
     switch_l:         float = 0.15
     pseudo_w:         float = 0.42
     pseudo_l:         float = 1.0
-    reset_l:          float = 0.15
+    reset_kind:       str   = "pfet_01v8_lvt"
+    reset_l:          float = 0.35
 
 
 STARTING = StageSizing()
@@ -87,7 +88,8 @@ def rectifier_stage(library, sizing=STARTING, name="rectifier_stage"):
 
     rectifier = mos(library, "nfet_01v8_lvt", sizing.rectifier_w, sizing.rectifier_l)
     switch = series(library, "nfet_01v8", sizing.switch_w, sizing.switch_l, 2)
-    pseudo = reset_pseudo_resistor(library, "pfet_01v8", sizing.pseudo_w, sizing.pseudo_l, sizing.reset_l)
+    pseudo = reset_pseudo_resistor(library, "pfet_01v8", sizing.pseudo_w, sizing.pseudo_l, sizing.reset_l,
+                                   sizing.reset_kind)
     coupling = mim(library, sizing.coupling_side, sizing.coupling_side)
     hold = mim(library, sizing.hold_side, sizing.hold_side)
     gate = mim(library, sizing.gate_width, sizing.gate_length)
