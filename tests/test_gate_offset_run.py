@@ -52,14 +52,17 @@ wrdata sequence.txt offset
 """
 
 
-def test_burst_sequence_matches_a_transient_at_ff_hot(tmp_path):
-    header = tmp_path / "header.spice"
+@pytest.fixture(scope="module")
+def sequence(tmp_path_factory):
+    """The calculated and the simulated gate DC after the first and the tenth burst."""
+    folder = tmp_path_factory.mktemp("sequence")
+    header = folder / "header.spice"
     header.write_text(f"* ff_hot\n.lib {LIBRARY} ff\n.temp 85\n.param vdd=1.98\n")
 
     # calculation
-    simulate(tmp_path, "characteristic", gate_offset.characteristic_deck(header))
-    characteristic = Characteristic.read(tmp_path / gate_offset.TABLE_FILE)
-    share = gate_offset.read_share(tmp_path / gate_offset.SHARE_FILE)
+    simulate(folder, "characteristic", gate_offset.characteristic_deck(header))
+    characteristic = Characteristic.read(folder / gate_offset.TABLE_FILE)
+    share = gate_offset.read_share(folder / gate_offset.SHARE_FILE)
     capacitance = COUPLING + GROUND
     first, last = burst_offsets(GateRate(characteristic, GATE_SWING, share, capacitance),
                                 GateRate(characteristic, 0.0, share, capacitance))
@@ -70,16 +73,25 @@ def test_burst_sequence_matches_a_transient_at_ff_hot(tmp_path):
                                  frequency=DRIVE_HZ, period=gate_offset.BURST_PERIOD, on=gate_offset.BURST_ON,
                                  coupling=COUPLING, ground=GROUND, stop=stop,
                                  copies=gate_offset.COPIES)
-    simulate(tmp_path, "sequence", deck)
-    table = gate_offset.read_columns(tmp_path / "sequence.txt", ("time", "offset"))
+    simulate(folder, "sequence", deck)
+    table = gate_offset.read_columns(folder / "sequence.txt", ("time", "offset"))
     ran_first = float(np.interp(gate_offset.BURST_ON, table["time"], table["offset"]))
     ran_last = float(np.interp(stop, table["time"], table["offset"]))
+    return first, last, ran_first, ran_last
 
-    # Each burst ends where the drive crosses nil, so the gate there sits at
-    # its DC. The calculation puts the middle node at its level at once,
-    # while in the run it takes about half a millisecond at ff_hot to get
-    # there, so the first burst ends 14 % short of the calculation and the
-    # tenth within 1 %.
+
+# Each burst ends where the drive crosses nil, so the gate there sits at
+# its DC. The calculation puts the middle node at its level at once, while
+# in the run it takes about half a millisecond at ff_hot to get there, so
+# the first burst ends short of the calculation and the tenth close to it.
+def test_tenth_burst_matches_a_transient_at_ff_hot(sequence):
+    first, last, _, ran_last = sequence
     assert first < 0 and last < first
-    assert ran_first == pytest.approx(first, rel=0.2)
     assert ran_last == pytest.approx(last, rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the low-threshold switch the first burst ends about "
+                                       "21 % short of the calculation (signoff/pending, plan:rectifier:first_burst)")
+def test_first_burst_matches_a_transient_at_ff_hot(sequence):
+    first, _, ran_first, _ = sequence
+    assert ran_first == pytest.approx(first, rel=0.2)

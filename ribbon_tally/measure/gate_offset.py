@@ -432,8 +432,8 @@ rusage time
 # share of the gate swing is set by capacitance.
 COPIES = """\
 xcopy1  copy_mid   copy_mid  copy_vb   copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.1218 ps=1.42
-xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0609 pd=0.71 as=0.0609 ps=0.71
-xcopy3  copy_vb    copy_en   copy_gate copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 pd=1.42 as=0.0609 ps=0.71
+xcopy2  copy_gate  copy_mid  copy_mid  copy_vb  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.08715 pd=0.835 as=0.0609 ps=0.71
+xcopy3  copy_vb    copy_en   copy_gate copy_vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 pd=1.42 as=0.08715 ps=0.835
 """
 
 # The currents are summed from each device's channel and junction
@@ -521,7 +521,7 @@ def swing_deck(header, netlist, powers, cycles, vb=VB):
 
 
 COPY_DEVICES = ("@m.xcopy1.msky130_fd_pr__pfet_01v8", "@m.xcopy2.msky130_fd_pr__pfet_01v8",
-                "@m.xcopy3.msky130_fd_pr__pfet_01v8")
+                "@m.xcopy3.msky130_fd_pr__pfet_01v8_lvt")
 
 
 def characteristic_deck(header, vb=VB, reach=0.45, step=0.005, sizing=STARTING):
