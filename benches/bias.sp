@@ -30,8 +30,9 @@ vcs      i_cs     0   {vdd / 2}
 vinv     i_inv    0   {vdd / 2}
 vboost   i_boost  0   {vdd / 2}
 vburst   burst    0   0
+vfast    fast     0   0
 
-xdut vdd 0 vb i_first i_cs i_inv i_boost burst bias
+xdut vdd 0 vb i_first i_cs i_inv i_boost burst fast bias
 
 * ------------------------------------------------------------------
 * Live state

@@ -26,8 +26,9 @@ ecs      i_cs     0   vdd  0  0.5
 einv     i_inv    0   vdd  0  0.5
 eboost   i_boost  0   vdd  0  0.5
 vburst   burst    0   pwl(0 0 2m 0 2.01m {vdd})
+vfast    fast     0   0
 
-xdut vdd 0 vb i_first i_cs i_inv i_boost burst bias
+xdut vdd 0 vb i_first i_cs i_inv i_boost burst fast bias
 
 * ------------------------------------------------------------------
 * Run

@@ -26,8 +26,9 @@ vmiddle   middle  0   {vdd / 2}
 vburst    burst   0   0
 
 * The comparator's current outputs and the boost line sit at mid-supply,
-* and the rectifier is enabled, its gate reset switches open.
-xbias vdd 0 vb middle middle middle middle burst bias
+* the bias's fast branch is off, and the rectifier is enabled, its gate
+* reset switches open.
+xbias vdd 0 vb middle middle middle middle burst 0 bias
 xdut  rf out dchg vb vdd 0 rectifier
 
 * The bias also has a zero-current operating point, so every operating

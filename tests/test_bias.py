@@ -7,7 +7,7 @@ import re
 import pytest
 
 from layout_devices import drawn_devices, netlist_devices
-from ribbon_tally.blocks.bias import PORTS, STARTING, bias
+from ribbon_tally.blocks.bias import PORTS, STARTING, bias, fast_units
 from ribbon_tally.checks.guard_ring import check_cell
 from ribbon_tally.drawing import Library
 from ribbon_tally.primitives.mirror import bank
@@ -42,15 +42,25 @@ def test_unit_counts(cell):
     assert len(pair) == 2 * sum(count for _, count in STARTING.pair_units) + 2
 
 
-def test_replica_is_the_rectifier_device(cell):
-    replicas = [parameters for path, model, parameters in cell.subcircuit.devices() if model.endswith("_lvt")]
-    assert replicas == [{"w": 4.0, "l": 0.15}]
+def test_replicas_are_the_rectifier_device(cell):
+    replicas = [(path, parameters) for path, model, parameters in cell.subcircuit.devices() if model.endswith("_lvt")]
+    assert [parameters for _, parameters in replicas] == [{"w": 4.0, "l": 0.15}] * (1 + fast_units(STARTING))
+    assert [path for path, _ in replicas if not path.startswith("XF/")] == ["XM/XM1"]
+
+
+def test_fast_branch_wiring(cell):
+    elements = {element.name: element for element in cell.subcircuit.elements}
+    assert elements["XFF"].nodes == ("fast_source", "fast", "vb", "vss")
+    assert elements["XFR"].nodes == ("vb", "fast", "fast_sink", "vss")
+    assert elements["XF"].nodes == ("fast_sink", "vb", "vss", "vss")
+    assert elements["XFF"].model == elements["XFR"].model == elements["XS"].model
+    assert dict(STARTING.pmos_units)["fast_source"] == fast_units(STARTING) == 7
 
 
 def test_every_device_in_a_closed_ring(cell):
     result = check_cell(cell.cell.layout(), cell.cell)
     assert result.findings == []
-    assert result.rings == 2
+    assert result.rings == 3
 
 
 def test_bank_refuses_too_many_units():

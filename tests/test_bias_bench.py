@@ -51,8 +51,8 @@ def header(folder):
 # Finding the devices
 # ------------------------------------------------------------------
 
-DESIGN_COUNTS = {"iref": 2, "pair": 16, "replica": 1, "injector": 1, "chain": 1}
-PROBE_NETS    = {"iref": "ng", "pair": "pg", "replica": "vb", "injector": "pg", "chain": "vdd"}
+DESIGN_COUNTS = {"iref": 2, "pair": 16, "replica": 1, "fast": 7, "injector": 1, "chain": 1}
+PROBE_NETS    = {"iref": "ng", "pair": "pg", "replica": "vb", "fast": "fast_sink", "injector": "pg", "chain": "vdd"}
 
 
 def test_design_counts_follow_the_sizing():
@@ -61,6 +61,7 @@ def test_design_counts_follow_the_sizing():
     assert widths["pair"] == pytest.approx(64.0)
     assert widths["iref"] == pytest.approx(8.0)
     assert widths["replica"] == pytest.approx(STARTING.replica[0])
+    assert widths["fast"] == pytest.approx(7 * STARTING.replica[0])
 
 
 def test_schematic_devices_are_found():
@@ -144,7 +145,26 @@ def test_device_without_width_fails():
 
 def test_replica_off_vb_fails():
     text = (CASES / "bias_extracted.txt").read_text().replace("X25 vb__label5xt3", "X25 i_cs__label5xt3")
-    with pytest.raises(MeasureError, match="replica x25 has no diffusion on vb"):
+    with pytest.raises(MeasureError, match=r"no replica \(nfet_01v8_lvt, gate any, diffusions on vb\)"):
+        bench.probed_netlist(text)
+
+
+def test_injector_off_pg_fails():
+    text = (CASES / "bias_extracted.txt").read_text().replace("X26 pg__a_2716_13439t40", "X26 i_cs__a_2716_13439t40")
+    with pytest.raises(MeasureError, match="injector x26 has no diffusion on pg"):
+        bench.probed_netlist(text)
+
+
+def test_fast_replica_short_of_a_finger_fails():
+    text = (CASES / "bias_extracted.txt").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("X47 ")) + "\n"
+    with pytest.raises(MeasureError, match="6 fast replica devices, 24 um wide in all.*has 7 of 28 um"):
+        bench.probed_netlist(text)
+
+
+def test_fast_finger_on_vb_is_a_second_replica():
+    text = (CASES / "bias_extracted.txt").read_text().replace("X41 fast_sink ", "X41 vb__label5xt40 ")
+    with pytest.raises(MeasureError, match="2 replica devices"):
         bench.probed_netlist(text)
 
 
@@ -503,7 +523,8 @@ vcs      i_cs     0   {{vdd / 2}}
 vinv     i_inv    0   {{vdd / 2}}
 vboost   i_boost  0   {{vdd / 2}}
 vburst   burst    0   0
-xdut vdd 0 vb i_first i_cs i_inv i_boost burst bias
+vfast    fast     0   0
+xdut vdd 0 vb i_first i_cs i_inv i_boost burst fast bias
 .nodeset v(xdut.pg)={{vdd - 0.66}} v(xdut.ng)=0.31 v(xdut.rs)=0.066 v(xdut.kick)=0.067 v(vb)=0.21
 
 * the serpentine alone, across the same level

@@ -14,14 +14,15 @@ from ..primitives.sweep import RESISTOR_CLEARANCE
 from ..technology import rule
 
 
-PORTS = ["vdd", "vss", "vb", "i_first", "i_cs", "i_inv", "i_boost", "burst"]
+PORTS = ["vdd", "vss", "vb", "i_first", "i_cs", "i_inv", "i_boost", "burst", "fast"]
 
 
 @dataclass(frozen=True)
 class Sizing:
     p_unit:          tuple = (8.0, 2.0)     # pfet_01v8 finger, two a unit
     n_unit:          tuple = (4.0, 2.0)     # nfet_01v8 finger, two a unit
-    pmos_units:      tuple = (("pg", 4), ("ng", 4), ("i_first", 8), ("i_cs", 2), ("i_inv", 2), ("vb", 1))
+    pmos_units:      tuple = (("pg", 4), ("ng", 4), ("i_first", 8), ("i_cs", 2), ("i_inv", 2), ("vb", 1),
+                              ("fast_source", 7))
     pair_units:      tuple = (("pg", 8), ("kick", 1))
     boost_units:     int = 8
     resistor:        tuple = (0.35, 75.0, 60)      # width, segment length, segments
@@ -47,16 +48,22 @@ def parts(library, sizing):
     pair_counts = dict(sizing.pair_units)
     return {
         "pmos":     bank(library, "pfet_01v8", p_w, p_l, pmos_counts, "pg",
-                         ["pg", "ng", "i_first"], ["s", "i_cs", "i_inv", "vb"], "bias_pmos"),
+                         ["pg", "ng", "i_first"], ["s", "i_cs", "i_inv", "vb", "fast_source"], "bias_pmos"),
         "pair":     bank(library, "nfet_01v8", n_w, n_l, pair_counts, "ng", ["pg", "kick"], ["s"], "bias_pair"),
         "boost":    mirror(library, "nfet_01v8", n_w, n_l, (sizing.boost_units,), 1),
         "resistor": resistor(library, *sizing.resistor),
         "replica":  mos(library, "nfet_01v8_lvt", *sizing.replica),
+        "fast":     mos(library, "nfet_01v8_lvt", *sizing.replica, fast_units(sizing)),
         "injector": mos(library, "nfet_01v8", *sizing.injector),
         "switch":   mos(library, "nfet_01v8", *sizing.switch),
         "chain":    mos(library, "pfet_01v8", *sizing.chain),
         "kick":     mim(library, *sizing.kick_capacitor),
     }
+
+
+def fast_units(sizing):
+    """The units that join vb while fast is high, one replica finger each."""
+    return dict(sizing.pmos_units)["fast_source"]
 
 
 def netlist(drawing, found, sizing):
@@ -73,6 +80,13 @@ def netlist(drawing, found, sizing):
     for index in range(sizing.chain_count):
         use(found["chain"].subcircuit, f"XC{index + 1}", [nodes[index + 1], nodes[index + 1], nodes[index], "vdd"])
     use(found["kick"].subcircuit, "XK", ["kick", "vdd"])
+    # The second fast switch sits in the fast replicas' drains, so that with
+    # fast low their channels hold fast_sink at vss. In their sources it left
+    # fast_sink to leakage, and the extracted cell's operating point at -40 C
+    # then converged only at a gmin of 1 pS.
+    use(found["switch"].subcircuit, "XFF", ["fast_source", "fast", "vb", "vss"])
+    use(found["switch"].subcircuit, "XFR", ["vb", "fast", "fast_sink", "vss"])
+    use(found["fast"].subcircuit, "XF", ["fast_sink", "vb", "vss", "vss"])
 
 
 # ------------------------------------------------------------------
@@ -88,7 +102,7 @@ PITCH        = 1000     # between metal 4 verticals
 CHAIN_PITCH  = 1900     # each chain device's source overlaps the drain tie below it
 LABEL_LENGTH = 600
 RISER_HALF   = 250      # met3.6, 0.24 um2 of metal 3 at a lone via stack
-CAP_LIFT     = 1000     # capm.11 keeps 1.34 um from the vdd strap below
+SWITCH_GAP   = 700      # between the fast branch's devices, one above the other
 
 
 def via_drop(drawing, bus, x):
@@ -165,36 +179,49 @@ def bias(library, sizing=STARTING, name="bias"):
     switch_box = found["switch"].bounds()
     switch = drawing.place(found["switch"], boost.bounds().left - 2500 - switch_box.right, bank_y + 1000)
 
-    # injector and replica right of the resistor, beside three metal 4 lines
+    # injector, replica and fast branch right of the resistor, beside four metal 4 lines
     kick_x = pair.bounds().right + 1000
-    pg_x, vb_x = kick_x + PITCH, kick_x + 2 * PITCH
-    device_x = vb_x + 2400
+    pg_x, vb_x, source_x = kick_x + PITCH, kick_x + 2 * PITCH, kick_x + 3 * PITCH
+    device_x = source_x + 2400
     injector = drawing.place(found["injector"], device_x, body.top - 7400)
     replica = drawing.place(found["replica"], device_x, body.top - 17400)
+    switch_top = found["switch"].bounds().top
+    feed_switch = drawing.place(found["switch"], device_x, replica.bounds().bottom - SWITCH_GAP - switch_top)
+    sink_switch = drawing.place(found["switch"], device_x, feed_switch.bounds().bottom - SWITCH_GAP - switch_top)
+    fast_y = sink_switch.bounds().bottom - SWITCH_GAP - found["fast"].bounds().top
+    fast = drawing.place(found["fast"], device_x, fast_y)
 
     # nMOS ring
-    nmos_devices = [pair.bounds(), boost.bounds(), switch.bounds(), injector.bounds(), replica.bounds()]
+    nmos_devices = [pair.bounds(), boost.bounds(), switch.bounds(), injector.bounds(), replica.bounds(),
+                    fast.bounds(), sink_switch.bounds(), feed_switch.bounds()]
     inner = body.grown(RESISTOR_CLEARANCE)
     for box in nmos_devices:
         inner = inner.joined(box.grown(CLEARANCE))
     nmos_ring = ptap_ring(drawing, inner)
     ring_x = nmos_ring.left + TAP_WIDTH // 2
 
-    # pMOS bank over the nMOS ring, chain and kick capacitor to its right
+    # pMOS bank over the nMOS ring, its well flush with the ring's left side
+    well_reach = rule("ntap.nwell_enclosure") + TAP_WIDTH + CLEARANCE
     pmos_box = found["pmos"].bounds()
-    pmos_y = nmos_ring.top + RING_GAP + rule("ntap.nwell_enclosure") + TAP_WIDTH + CLEARANCE - pmos_box.bottom
-    pmos = drawing.place(found["pmos"], boost_x + 355, pmos_y)
-    chain_box = found["chain"].bounds()
-    chain_x = max(pmos.bounds().right, injector.bounds().right) + 1750 - chain_box.left
-    chain = [drawing.place(found["chain"], chain_x, pmos_y - 2500 + index * CHAIN_PITCH)
-             for index in range(sizing.chain_count)]
-    capacitor = drawing.place(found["kick"], chain_x + chain_box.right + 1500, pmos_y + CAP_LIFT)
-
-    pmos_inner = pmos.bounds()
-    for box in [each.bounds() for each in chain] + [capacitor.bounds()]:
-        pmos_inner = pmos_inner.joined(box)
-    pmos_ring = ntap_ring(drawing, pmos_inner.grown(CLEARANCE))
+    pmos_y = nmos_ring.top + RING_GAP + well_reach - pmos_box.bottom
+    pmos = drawing.place(found["pmos"], nmos_ring.left + well_reach - pmos_box.left, pmos_y)
+    pmos_ring = ntap_ring(drawing, pmos.bounds().grown(CLEARANCE))
     well_x = pmos_ring.left + TAP_WIDTH // 2
+
+    # chain and kick capacitor in a ring of their own, under the bank and right of the nMOS ring
+    chain_box = found["chain"].bounds()
+    chain_x = nmos_ring.right + RING_GAP + well_reach - chain_box.left
+    chain_top = nmos_ring.top - well_reach - CLEARANCE
+    chain_y = chain_top - (sizing.chain_count - 1) * CHAIN_PITCH - chain_box.top
+    chain = [drawing.place(found["chain"], chain_x, chain_y + index * CHAIN_PITCH)
+             for index in range(sizing.chain_count)]
+    capacitor_box = found["kick"].bounds()
+    capacitor = drawing.place(found["kick"], chain_x + chain_box.right + 1500 - capacitor_box.left,
+                              chain_top - capacitor_box.top)
+    chain_inner = capacitor.bounds()
+    for placed in chain:
+        chain_inner = chain_inner.joined(placed.bounds())
+    chain_ring = ntap_ring(drawing, chain_inner.grown(CLEARANCE))
 
     # pg
     pg_top = via_drop(drawing, pmos.terminal("pg").box, pair_x + 2000)
@@ -215,11 +242,26 @@ def bias(library, sizing=STARTING, name="bias"):
     ng_low = via_drop(drawing, boost.terminal("ref").box, boost_x + 2000)
     drop_line(drawing, boost_x + 2000, ng_top, ng_low)
 
-    # vb
+    # vb: the replica, both switches and the fast replicas' gates
     tie = diode_tie(drawing, replica)
-    replica_gate = met1_to_line(drawing, tie, vb_x)
+    met1_to_line(drawing, tie, vb_x)
+    source, drain = feed_switch.terminal("s").box, sink_switch.terminal("d").box
+    joint = drawing.box("met1", Box(source.left, drain.bottom, drain.right, source.top))
+    met1_to_line(drawing, joint.centre, vb_x)
+    fast_gate = met1_to_line(drawing, fast.terminal("g").box.centre, vb_x)
     vb_top = via_drop(drawing, pmos.terminal("vb").box, vb_x)
-    drop_line(drawing, vb_x, vb_top, replica_gate)
+    drop_line(drawing, vb_x, vb_top, fast_gate)
+
+    # fast_source and fast_sink
+    feed_drain = met1_to_line(drawing, feed_switch.terminal("d").box.centre, source_x)
+    source_top = via_drop(drawing, pmos.terminal("fast_source").box, source_x)
+    drop_line(drawing, source_x, source_top, feed_drain)
+    source, drain = sink_switch.terminal("s").box, fast.terminal("d").box
+    drawing.box("met1", Box(source.left, drain.bottom, drain.left + 300, source.top))
+
+    # fast: the two switch gates joined beside their diffusions
+    upper, lower = feed_switch.terminal("g").box, sink_switch.terminal("g").box
+    drawing.box("met1", Box(lower.left, lower.bottom, lower.right, upper.top))
 
     # kick: the pair's sense drain, the injector's gate, the chain's foot and the capacitor
     injector_gate = met1_to_line(drawing, injector.terminal("g").box.centre, kick_x)
@@ -234,8 +276,8 @@ def bias(library, sizing=STARTING, name="bias"):
     riser(drawing, chain_line, foot[1], "met1", "met4")
     pad(drawing, chain_line, jog_y, "met3", "met4")
     horizontal(drawing, "met3", jog_y, kick_x, chain_line, 400)
-    drop_line(drawing, chain_line, jog_y, foot[1])
     plate = capacitor.terminal("top").box
+    drop_line(drawing, chain_line, jog_y, min(foot[1], plate.centre[1]))
     horizontal(drawing, "met4", plate.centre[1], chain_line, plate.left + 400, 600)
 
     # rs
@@ -262,6 +304,7 @@ def bias(library, sizing=STARTING, name="bias"):
     ring_right = nmos_ring.right - TAP_WIDTH // 2
     source_strap(drawing, injector, ring_right)
     source_strap(drawing, replica, ring_right)
+    source_strap(drawing, fast, ring_right)
     tail = resistor.terminal("r1").box
     for side in ("sub_left", "sub_right"):
         strip = resistor.terminal(side).box
@@ -269,14 +312,19 @@ def bias(library, sizing=STARTING, name="bias"):
         if strip.top < tail.bottom:
             drawing.box("met1", Box(tail.left, strip.bottom, tail.right, tail.top))
 
-    # vdd: ring, pMOS bank source, chain head and the capacitor's lower plate
+    # vdd: rings, pMOS bank source, chain head and the capacitor's lower plate
     vdd_bus = pmos.terminal("s").box
-    plate = capacitor.terminal("bottom").box
-    horizontal(drawing, "met3", vdd_bus.centre[1], well_x - 200, plate.right, vdd_bus.height)
-    drawing.box("met3", Box(plate.right - 560, vdd_bus.bottom, plate.right, plate.bottom + 200))
+    horizontal(drawing, "met3", vdd_bus.centre[1], well_x - 200, vdd_bus.left + 500, vdd_bus.height)
     vdd_pad = pad(drawing, well_x, vdd_bus.centre[1], "met1", "met3")
+    strap_x = chain_ring.right - 1000
+    vertical(drawing, "met1", strap_x, chain_ring.top - TAP_WIDTH // 2, pmos_ring.bottom + TAP_WIDTH // 2, 600)
+    chain_floor = chain_ring.bottom + TAP_WIDTH // 2
     head = chain[0].terminal("s").box
-    drawing.box("met1", Box(head.left, pmos_ring.bottom + TAP_WIDTH // 2, head.right, head.top))
+    drawing.box("met1", Box(head.left, chain_floor, head.right, head.top))
+    plate = capacitor.terminal("bottom").box
+    tab_x = plate.right - 280
+    floor_pad = pad(drawing, tab_x, chain_floor, "met1", "met3")
+    drawing.box("met3", Box(plate.right - 560, floor_pad.bottom, plate.right, plate.bottom + 200))
 
     # ports
     drawing.label("vdd", "met3", vdd_pad)
@@ -286,6 +334,8 @@ def bias(library, sizing=STARTING, name="bias"):
     for port, terminal in (("i_boost", "d"), ("burst", "g")):
         x, y = switch.terminal(terminal).box.centre
         drawing.label(port, "met3", riser(drawing, x, y, "met1", "met3"))
+    x, y = sink_switch.terminal("g").box.centre
+    drawing.label("fast", "met3", riser(drawing, x, y, "met1", "met3"))
 
     netlist(drawing, found, sizing)
     return drawing.finish()

@@ -2,13 +2,14 @@
 # bias.py   bias cell operating point and power-up benches
 # ------------------------------------------------------------------
 #
-# The reference, pair, replica, injector and chain currents flow inside
-# the cell, where a deck's own sources cannot reach them. The command
-# therefore finds those devices in the netlist by model, size and
-# terminal nets, puts a 0 V source in series with one terminal of each,
-# and sums each group's sources on a behavioural source whose node the
-# deck reads. The schematic is flattened first, with x1/n written x1_n
-# as extraction writes it, so that one search serves both forms.
+# The reference, pair, replica, fast replica, injector and chain
+# currents flow inside the cell, where a deck's own sources cannot
+# reach them. The command therefore finds those devices in the netlist
+# by model, size and terminal nets, puts a 0 V source in series with
+# one terminal of each, and sums each group's sources on a behavioural
+# source whose node the deck reads. The schematic is flattened first,
+# with x1/n written x1_n as extraction writes it, so that one search
+# serves both forms.
 
 import argparse
 import math
@@ -18,7 +19,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..blocks.bias import STARTING
+from ..blocks.bias import STARTING, fast_units
 from .gate_offset import read_columns, signoff_inputs, simulate
 from .rectifier import MeasureError
 
@@ -251,12 +252,16 @@ class Group:
 
 def groups(sizing=STARTING):
     n_width, n_length = sizing.n_unit
+    replica_width, replica_length = sizing.replica
     diode_fingers = FINGERS_PER_UNIT
     pair_fingers = dict(sizing.pair_units)["pg"] * FINGERS_PER_UNIT
+    fast_fingers = fast_units(sizing)
     return (
         Group("iref", "ng diode", "nfet_01v8", "ng", ("ng", "vss"), "ng", diode_fingers, diode_fingers * n_width, n_length),
         Group("pair", "pair", "nfet_01v8", "ng", ("pg", "rs"), "pg", pair_fingers, pair_fingers * n_width, n_length),
-        Group("replica", "replica", "nfet_01v8_lvt", "", (), "vb", 1, *sizing.replica),
+        Group("replica", "replica", "nfet_01v8_lvt", "", ("vb",), "vb", 1, replica_width, replica_length),
+        Group("fast", "fast replica", "nfet_01v8_lvt", "vb", ("fast_sink", "vss"), "fast_sink", fast_fingers,
+              fast_fingers * replica_width, replica_length),
         Group("injector", "injector", "nfet_01v8", "kick", (), "pg", 1, *sizing.injector),
         Group("chain", "chain head", "pfet_01v8", "c1", ("vdd",), "vdd", 1, *sizing.chain),
     )
