@@ -1,6 +1,6 @@
 bias operating point bench
 * ------------------------------------------------------------------
-* bias.sp   bias cell operating points, standby and boost
+* bias.sp   bias operating points in standby, boost and fast charge
 * ------------------------------------------------------------------
 *
 * command: python3 -m ribbon_tally.measure.bias dc
@@ -64,6 +64,7 @@ let supply_na        = -i(vvdd) * 1e9
 let power_nw         = v(vdd) * (supply_na - i_first_na - i_cs_na - i_inv_na)
 let startup_pa       = (v(xdut.probe_injector) + v(xdut.probe_chain)) * 1e12
 print iref_na ipair_na i_first_na i_cs_na i_inv_na boost_standby_na ireplica_na vb_mv supply_na power_nw startup_pa
+set standby = $curplot
 
 * Boost, burst high
 let supply = v(vdd)
@@ -71,6 +72,16 @@ alter vburst dc = $&supply
 op
 let i_boost_na = -i(vboost) * 1e9
 print i_boost_na
+
+* Fast branch, burst low and fast high. Each op opens a plot of its own,
+* so the shift reads the standby vb_mv from its plot by name.
+let supply = v(vdd)
+alter vburst dc = 0
+alter vfast dc = $&supply
+op
+let fast_vb_shift_mv = v(vb) * 1e3 - {$standby}.vb_mv
+let fast_current_na  = (v(xdut.probe_replica) + v(xdut.probe_fast)) * 1e9
+print fast_vb_shift_mv fast_current_na
 .endc
 
 .end

@@ -220,8 +220,8 @@ def test_log_gives_every_figure(tmp_path, capsys):
     assert main(["dc", "--measure-only", "--folder", str(tmp_path)]) == 0
     found = printed(capsys)
     assert list(found) == list(bench.DC_FIGURES)
-    assert found["power_nw"] == pytest.approx(8.08122)
-    assert found["i_boost_na"] == pytest.approx(18.0114)
+    assert found["power_nw"] == pytest.approx(8.07856)
+    assert found["i_boost_na"] == pytest.approx(18.0058)
 
 
 def test_missing_figure_fails(tmp_path, capsys):
@@ -232,16 +232,27 @@ def test_missing_figure_fails(tmp_path, capsys):
     assert "printed no i_boost_na" in output.err
 
 
-@pytest.mark.parametrize("text, message", [((CASES / "bias_dc_garbled.txt").read_text(), "power_nw as '8.081224e\\+0O'"),
+@pytest.mark.parametrize("text, message", [((CASES / "bias_dc_garbled.txt").read_text(), "power_nw as '8.078561e\\+0O'"),
                                            (replaced("vb_mv", "nan"), "vb_mv as nan"),
                                            (replaced("startup_pa", ""), "startup_pa as ''"),
-                                           (replaced("iref_na", "2.0\niref_na = 2.1"), "iref_na 2 times")])
+                                           (replaced("iref_na", "2.0\niref_na = 2.1"), "iref_na 2 times"),
+                                           (replaced("fast_current_na", "4.0l"), "fast_current_na as '4.0l'"),
+                                           (replaced("fast_vb_shift_mv", "inf"), "fast_vb_shift_mv as inf")])
 def test_garbled_figure_fails(tmp_path, capsys, text, message):
     dc_log(tmp_path, text)
     assert main(["dc", "--measure-only", "--folder", str(tmp_path)]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert re.search(message, output.err)
+
+
+def test_missing_fast_run_fails(tmp_path, capsys):
+    text = (CASES / "bias_dc_log.txt").read_text()
+    dc_log(tmp_path, text[:text.index("fast_vb_shift_mv")] + "doAnalyses: iteration limit reached\n")
+    assert main(["dc", "--measure-only", "--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "printed no fast_vb_shift_mv" in output.err
 
 
 def test_transient_fallback_fails(tmp_path, capsys):
@@ -267,6 +278,26 @@ def test_power_either_side_of_the_row(tmp_path, capsys, power):
     found = printed(capsys)["power_nw"]
     assert found == pytest.approx(power)
     assert (found > limit) == (power > 14.26)
+
+
+@pytest.mark.parametrize("shift", [-1.46, -1.44, 1.44, 1.46])
+def test_fast_shift_either_side_of_the_row(tmp_path, capsys, shift):
+    limits = row("bias.fast_vb_shift_mv")
+    dc_log(tmp_path, replaced("fast_vb_shift_mv", f"{shift:.6e}"))
+    assert main(["dc", "--measure-only", "--folder", str(tmp_path)]) == 0
+    found = printed(capsys)["fast_vb_shift_mv"]
+    assert found == pytest.approx(shift)
+    assert (limits["min"] <= found <= limits["max"]) == (abs(shift) < 1.45)
+
+
+@pytest.mark.parametrize("current", [1.19, 1.21])
+def test_fast_current_either_side_of_the_row(tmp_path, capsys, current):
+    limit = row("bias.fast_current_na")["min"]
+    dc_log(tmp_path, replaced("fast_current_na", f"{current:.6e}"))
+    assert main(["dc", "--measure-only", "--folder", str(tmp_path)]) == 0
+    found = printed(capsys)["fast_current_na"]
+    assert found == pytest.approx(current)
+    assert (found >= limit) == (current > 1.2)
 
 
 @pytest.mark.parametrize("level, live", [(0.0999, False), (0.1001, True), (3e-6, False), (-2e-7, False)])
@@ -500,6 +531,8 @@ def test_schematic_operating_point(tmp_path, monkeypatch, capsys):
     assert found["i_cs_na"] / found["iref_na"] == pytest.approx(0.5, rel=0.03)
     assert found["ireplica_na"] / found["iref_na"] == pytest.approx(0.25, rel=0.03)
     assert found["i_boost_na"] / found["iref_na"] == pytest.approx(8.0, rel=0.15)
+    assert found["fast_current_na"] / found["ireplica_na"] == pytest.approx(8.0, rel=0.03)
+    assert abs(found["fast_vb_shift_mv"]) < 0.5
     own = found["supply_na"] - found["i_first_na"] - found["i_cs_na"] - found["i_inv_na"]
     assert found["power_nw"] == pytest.approx(1.8 * own, rel=1e-4)
 

@@ -40,7 +40,7 @@ SIZE_TOLERANCE   = 0.01     # relative, on widths and lengths read from the netl
 LIVE_FLOOR_NA = 0.1
 
 DC_FIGURES = ("iref_na", "ipair_na", "i_first_na", "i_cs_na", "i_inv_na", "i_boost_na", "boost_standby_na",
-              "ireplica_na", "vb_mv", "supply_na", "power_nw", "startup_pa")
+              "ireplica_na", "vb_mv", "supply_na", "power_nw", "startup_pa", "fast_vb_shift_mv", "fast_current_na")
 
 # When Newton fails, ngspice steps time from a cold start and reports
 # where it stopped as the operating point, which is no DC solution. A cell
