@@ -47,14 +47,18 @@ unit fingers, 0.5 nA a unit at tt. Its branches are listed below.
    * - ``vb``, the replica
      - 1
      - 0.5 nA
+   * - ``fast_source``, the fast branch
+     - 7
+     - 3.5 nA while ``fast`` is high
 
 All branches share one row in common-centroid order, with a dummy finger
-at each end. The pair bank (eight ``pg`` units and one sense unit) and the
-boost bank (the ``ng`` diode and eight boost units) are common-centroid
-rows of their own, of nfet_01v8 4 µm / 2 µm fingers. The ``ng`` diode and
-the pair therefore sit in different rows. Their offset moves the reference
-current but no ratio between two outputs, and the Monte Carlo run of
-section 4 carries it.
+at each end, and the ``vb`` unit and the middle unit of ``fast_source``
+share its centre. The pair bank (eight ``pg`` units and one sense unit)
+and the boost bank (the ``ng`` diode and eight boost units) are
+common-centroid rows of their own, of nfet_01v8 4 µm / 2 µm fingers. The
+``ng`` diode and the pair therefore sit in different rows. Their offset
+moves the reference current but no ratio between two outputs, and the
+Monte Carlo run of section 4 carries it.
 
 The replica is a diode-connected nfet_01v8_lvt of 4 µm by 0.15 µm, the size
 of the rectifier's devices, fed by one unit of the bank. Its gate-source
@@ -62,6 +66,30 @@ voltage is ``vb``. Because its current follows the reference, the
 rectifier's saturation current follows the reference current instead of the
 threshold voltage (ribbon-tally architecture, section 4.1). The Rectifier
 and timing model, section 7, chose 0.5 nA PTAT for it.
+
+At power-up the rectifier's reset switches join its twenty gate
+capacitors, about 3 pF, to ``vb``. The replica's 0.33 nA at ss_cold would
+take about 3 ms to charge them, where the detector allows 950 µs. While the
+input ``fast`` is high, seven more units of the bank and seven more replica
+devices of the same size join ``vb``. The line then carries eight times
+the current at the same current density, so it settles at the same level
+and charges the gates eight times faster. The seven units' drains meet on
+``fast_source``, which an nfet_01v8 switch of 0.42 µm by 1 µm on ``fast``
+joins to ``vb``. The seven replica devices are the fingers of one
+nfet_01v8_lvt, each 4 µm by 0.15 µm, with their gates on ``vb``, their
+sources on vss and their drains on ``fast_sink``, which a second switch of
+the same size joins to ``vb``. With ``fast`` low, ``fast_source`` rises to
+vdd and the seven units carry nothing, while the fingers' own channels pull
+``fast_sink`` to vss and carry only the switch's leakage. When ``fast``
+falls, the single replica sets ``vb`` again.
+
+The second switch sits in the fingers' drains rather than their sources.
+In their sources it left ``fast_sink`` held by leakage alone with ``fast``
+low. The bias bench's operating point on the extracted cell then failed
+at the deck's gmin in all nine conditions at -40 °C of tt, ss_cold and
+ff_hot, and converged only on the bench's retry at 1 pS (``signoff sim
+signoff/rssi.toml bias --corner C``). The rectifier benches start from the
+same operating point with ``fast`` low.
 
 The comparator's burst boost takes its reference from a branch that only
 the burst flag enables. Eight units mirror the ``ng`` diode, about 16 nA at
@@ -121,6 +149,9 @@ into the comparator, and ``i_boost`` sinks it.
    * - ``burst``
      - in
      - burst flag, high during a burst
+   * - ``fast``
+     - in
+     - fast charge of ``vb``, high while the rectifier's gates charge at power-up
 
 3. Hand calculation
 ===================
@@ -148,24 +179,29 @@ diode's η, and the pair's probed current equal to v(rs)/R within 0.5 %.
 ==========
 
 The bench ``bias`` (``python3 -m ribbon_tally.measure.bias dc``) runs the
-extracted cell, R+C extraction by Magic through ``signoff``, at each corner
-and at -40 °C, 27 °C and 85 °C and 1.62 V, 1.80 V and 1.98 V. It holds the
-three sourced outputs and ``i_boost`` at half the supply, starts the
-operating point from a nodeset on the live state, and refuses one whose
-reference is under 0.1 nA. The currents inside the cell (the ``ng`` diode,
-the pair, the replica, the injector and the chain) are read through 0 V
-sources that the command puts in series with those devices in a copy of
-the netlist. Where no operating point converges, the command runs again at
-a gmin of 1 pS, and then settles the cell from a supply ramp
-(``benches/bias_settle.sp``). On the clean cell every operating point of
-the run below converged at the deck's own gmin. The bench
-``bias_powerup`` ramps the supply from 0 V in 10 µs and in 1 ms and
-compares the ``ng`` diode's current 1.5 ms after each ramp with the live
-operating point.
+extracted cell, R+C extraction by Magic through ``signoff``, at each
+corner and at -40 °C, 27 °C and 85 °C and 1.62 V, 1.80 V and 1.98 V. It
+holds the three sourced outputs and ``i_boost`` at half the supply, starts
+the operating point from a nodeset on the live state, and refuses one
+whose reference is under 0.1 nA. After the boost's operating point,
+``burst`` falls and ``fast`` rises, and a third operating point gives the
+shift of ``vb`` from its standby level and the current of the replica and
+the seven fast replicas together. The currents inside the cell (the ``ng``
+diode, the pair, the replica, the fast replicas, the injector and the
+chain) are read through 0 V sources that the command puts in series with
+those devices in a copy of the netlist. Where no operating point
+converges, the command runs again at a gmin of 1 pS, and then settles the
+cell from a supply ramp (``benches/bias_settle.sp``). On the clean cell
+every operating point of the run below converged at the deck's own gmin.
+The bench ``bias_powerup`` ramps the supply from 0 V in 10 µs and in 1 ms
+and compares the ``ng`` diode's current 1.5 ms after each ramp with the
+live operating point.
 
-The figures below come from ``signoff run signoff/rssi.toml -j 4``, at
-each corner's own temperature and supply, from the logs under
-``build/signoff/rssi/spec/bias/`` and ``bias_powerup/``.
+The figures below come from ``signoff sim signoff/rssi.toml bias --corner
+C`` and ``signoff sim signoff/rssi.toml bias_powerup --corner C`` with C
+each of tt, ss_cold and ff_hot, at each corner's own temperature and
+supply, from the logs under ``build/signoff/rssi.sim.bias/spec/bias/`` and
+``build/signoff/rssi.sim.bias_powerup/spec/bias_powerup/``.
 
 .. list-table:: Bias figures on the extracted cell
    :header-rows: 1
@@ -203,13 +239,23 @@ each corner's own temperature and supply, from the logs under
    * - replica current (nA)
      - 0.503
      - 0.329
-     - 0.734
+     - 0.732
      -
    * - ``vb`` (mV)
      - 210.8
      - 367.5
-     - 79.0
+     - 78.8
      -
+   * - ``vb`` with ``fast`` high less ``vb`` (mV)
+     - 0.008
+     - 0.002
+     - 0.181
+     - -1.45 to 1.45
+   * - replica and fast replicas, ``fast`` high (nA)
+     - 4.026
+     - 2.634
+     - 5.874
+     - at least 1.2
    * - supply current (nA)
      - 10.45
      - 6.857
@@ -226,19 +272,19 @@ each corner's own temperature and supply, from the logs under
      - 18.7
      - at most 64
    * - live after the 10 µs ramp (%)
-     - 100.26
-     - 99.66
-     - 99.96
+     - 100.07
+     - 99.73
+     - 99.72
      - 95 to 105
    * - live after the 1 ms ramp (%)
      - 99.97
-     - 99.98
+     - 99.97
      - 100.00
      - 95 to 105
    * - peak injection, 10 µs ramp (µA)
-     - 10.8
-     - 7.43
-     - 13.6
+     - 11.5
+     - 8.13
+     - 14.4
      - at least 0.5
 
 The own supply power is the supply current less the three sourced
@@ -250,16 +296,34 @@ it. Over all 27 conditions of each corner the power is largest at ff_hot,
 85 °C and 1.98 V (12.93 nW) and smallest at ss_cold, -40 °C and 1.62 V
 (4.78 nW). At tt and 1.80 V the reference rises with temperature from
 1.556 nA at -40 °C to 2.440 nA at 85 °C, and ``vb`` falls from 326.9 mV to
-114.9 mV, which is the replica cancelling the threshold's drift.
+114.7 mV, which is the replica cancelling the threshold's drift.
+
+The row ``bias_fast_level`` holds the shift of ``vb`` with ``fast`` high
+within the 1.45 mV that the row ``rectifier_powerup_gates`` allows the
+rectifier's gates. The row ``bias_fast_current`` asks for 1.2 nA, which
+charges 3 pF of gate capacitors to ss_cold's 367.5 mV of ``vb`` in
+950 µs. Over the 27 conditions of each corner the shift is largest at
+ss_cold, 85 °C and 1.62 V (0.211 mV), and the current is smallest at
+ss_cold, -40 °C and 1.62 V (2.634 nA).
 
 The Monte Carlo run draws 40 fixed-seed mismatch samples at tt. The
-standard deviation over the mean is 2.64 % for ``i_first`` (3.741 nA to
-4.171 nA) and 3.65 % for the replica current (0.467 nA to 0.550 nA),
+standard deviation over the mean is 2.55 % for ``i_first`` (3.799 nA to
+4.236 nA) and 3.18 % for the replica current (0.485 nA to 0.542 nA),
 against a bound of 5 % for each (rows ``bias_first_mismatch`` and
 ``bias_replica_mismatch``), since the Rectifier and timing model gives no
 bound of its own yet. The replica's single unit against the diode's four
 sets most of its spread, about 3.4 % by hand from the pfet's threshold
-matching over 32 µm² a unit.
+matching over 32 µm² a unit. The runs at ss_cold and ff_hot draw their 40
+samples at those corners, and give 2.94 % and 2.19 % for ``i_first`` and
+3.57 % and 2.76 % for the replica current.
+
+Under mismatch the shift of ``vb`` with ``fast`` high has a standard
+deviation of 4.54 mV over the same samples (-10.6 mV to 10.0 mV), because
+the eight replicas and units set ``vb`` at their average, where the single
+replica sets it at its own. It is 4.69 mV at ss_cold and 3.94 mV at
+ff_hot. The row on the shift judges only the nominal cell. When ``fast``
+falls, the gates must follow ``vb`` from the one level to the other
+through their reset switches before ``en`` rises.
 
 5. Rectifier with its V_b
 =========================
@@ -292,9 +356,14 @@ temperature rows stay in ``signoff/pending`` until those benches exist.
 ==========
 
 The comparator load on the outputs, a power-up run over temperature and
-supply other than each corner's own, mismatch at ss_cold and ff_hot, noise
-of the outputs, and supply rejection were not run. The ``ng`` diode and the
-pair sit in different rows, so their offset is carried by the Monte Carlo
-run but not cancelled by the drawing. The cell measures 9898 µm² by its
-LVS figure, against the 8000 µm² target of the ribbon-tally architecture,
-section 4.4, mostly for the 51 µm by 80 µm resistor.
+supply other than each corner's own, noise of the outputs, and supply
+rejection were not run. The rectifier benches of section 5 and the
+PTAT-open fault of section 6 were not run again after the fast branch
+joined the cell, nor was a power-up run with ``fast`` high. The ``ng``
+diode and the pair sit in different rows, so their offset is carried by
+the Monte Carlo run but not cancelled by the drawing. The cell measures
+10898 µm² by its LVS figure (``signoff run signoff/rssi.toml --only
+drc,lvs``), against the 8000 µm² target of the ribbon-tally architecture,
+section 4.4, mostly for the 51 µm by 80 µm resistor and the bank of 28
+units, 134 µm long. The start-up chain and the kick capacitor sit in a
+ring of their own under the bank's right end.
