@@ -6,8 +6,9 @@ PYTHON_BASE ?= $(shell command -v python3.11 || command -v python3)
 VENV        ?= .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
+JOBS        ?= 4
 
-.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi spread compare-bare model model-kit model-coupling warm-start gate-bound clean
+.PHONY: all build bench test check guard-rings signoff-primitives signoff-rssi spread compare-bare model model-kit model-coupling warm-start gate-bound powerup-crossings clean
 
 all: bench
 
@@ -123,3 +124,13 @@ gate-bound: $(VENV)/done
 	mkdir -p build/model
 	test -f $(MODEL_BIAS) || $(PYTHON) -m ribbon_tally.model.characterise --bias $(MODEL_BIAS)
 	$(PYTHON) -m ribbon_tally.model.sensitivity
+
+# The rectifier power-up bench at every crossing of supply and temperature
+# with each corner's transistors, at the three supply ramps. CI runs only
+# the cold and slow crossings.
+powerup-crossings: build
+	mkdir -p build/powerup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/rssi.toml rectifier_powerup -j $(JOBS) \
+	    --out build/powerup/signoff --corner tt,ss_cold,ff_hot \
+	    --at temp=-40,27,85 --at vdd=1.62,1.98 --at ramp=10u,100u,1m > build/powerup/crossings.txt
+	cat build/powerup/crossings.txt

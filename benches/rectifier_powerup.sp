@@ -8,8 +8,10 @@ rectifier power-up bench
 * The gates sit on femtosiemens paths, and ngspice's default gmin of 1 pS
 * across every junction would hold them where the chip does not, so the
 * transients run at 1e-30. The operating point converges only at the
-* default, which moves the bias's reference by about 0.6 mV of vb.
-.options abstol=1e-16 reltol=1e-6 vntol=1e-9
+* default, which moves the bias's reference by about 0.6 mV of vb. At
+* ff_hot it also fails at reltol 1e-6 and falls back to a transient that
+* stops short of the live state, so it runs at 1e-4, and the ramp at 1e-6.
+.options abstol=1e-16 reltol=1e-4 vntol=1e-9
 
 * KLU stalls on the extracted vss mesh once the step grows past a few
 * nanoseconds, while Sparse runs the same netlist.
@@ -20,17 +22,21 @@ rectifier power-up bench
 * ------------------------------------------------------------------
 
 * The supply rises from nil to the corner's vdd over the ramp and then
-* holds, and en rises 950 us after the ramp. The post reads the gates
-* 1 ms after the ramp. The dc values of the supply and the enable serve
-* the operating point, the enabled detector without RF.
+* holds. As the top cell drives them, the bias's fast branch runs until
+* 200 us after the ramp and en rises 950 us after it. The post reads the
+* gates 1 ms after the ramp. The dc values of the supply and the enable
+* serve the operating point, the enabled detector without RF.
 .param ramp     = 10u
+.param fast_end = {ramp + 200u}
 .param enable   = {ramp + 950u}
 .csparam run_end = {ramp + 2.01m}
 vvdd     vdd      0   dc {vdd} pwl(0 0 {ramp} {vdd})
+vfast    speed    0   dc 0 pwl(0 1 {fast_end} 1 {fast_end + 10n} 0)
 venable  control  0   dc 1 pwl(0 0 {enable} 0 {enable + 10n} 1)
 
 * The top cell holds the rectifier discharged and its gates reset while en
-* is low, so dchg is the complement of en, both at the supply's level.
+* is low, so dchg is the complement of en, all at the supply's level.
+bfast    fast     0   v = v(vdd) * v(speed)
 ben      en       0   v = v(vdd) * v(control)
 bdchg    dchg     0   v = v(vdd) * (1 - v(control))
 
@@ -45,7 +51,7 @@ vburst   burst    0   0
 vrf      source   0   dc 0 ac 1
 rrf      source   rf  50
 
-xbias vdd 0 vb i_first i_cs i_inv i_boost burst bias
+xbias vdd 0 vb i_first i_cs i_inv i_boost burst fast bias
 xdut  rf out dchg vb en 0 rectifier
 
 * The bias also has a zero-current operating point, so the reference
@@ -83,6 +89,7 @@ wrdata rectifier_powerup_vb.txt vb_share
 * pseudo-resistors at the operating point, so vb there is each gate's
 * level, at gmin 1e-30, which the operating point above cannot reach.
 option gmin=1e-30
+option reltol=1e-6
 stop after 40000
 save v(vdd) v(en) v(vb) v(xdut.x1.gd) v(xdut.x1.gs) v(xdut.x10.gd) v(xdut.x10.gs) v(xdut.x1.pump) v(xdut.x10.pump) v(xdut.s9)
 tran 100n $&run_end 0 2u uic

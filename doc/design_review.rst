@@ -339,12 +339,12 @@ The findings and their state are listed below.
        the gates of stage 1 sat at 4.5 mV to 9.9 mV against a ``vb`` of
        79 mV to 367 mV. The rectifier is then close to diode-connected.
      - Blocks the sensitivity row after every power-up.
-     - A pfet_01v8 reset switch beside each pseudo-resistor, sharing its gate
-       diffusion, carries the gate to ``vb`` while ``en`` is low, and the top
-       cell holds ``en`` low for 950 µs after the supply. Each block runs
-       once from all nodes at 0 V.
-     - The rectifier power-up bench and its row at every corner (Rectifier,
-       section 3). The row misses at ss_cold, where the switch is too weak.
+     - A pfet_01v8_lvt reset switch beside each pseudo-resistor carries the
+       gate to ``vb`` while ``en`` is low. The bias's fast branch gives
+       ``vb`` eight times its current for 200 µs after the supply, and
+       ``en`` rises 950 µs after it.
+     - The rectifier power-up bench after supply ramps of 10 µs to 1 ms,
+       at every corner and at 1.62 V, -40 °C (Rectifier, section 3).
    * - 24
      - The model understates the corners' spread
      - With V_b from the extracted bias the model's slope at -25 dBm was 9 %

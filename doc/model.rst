@@ -197,8 +197,8 @@ were redrawn against their devices the extracted figures were 0.870, 0.908,
 ``signoff/rssi.toml`` prints the first stage's k2 at every corner as the
 stretch row ``rectifier_gate_share_ac``, a second simulation of the gating
 row ``rectifier_gate_share`` of the rectifier bench.
-``signoff run signoff/rssi.toml -j 5`` gives 96.4 % at tt, 97.3 % at
-ss_cold and 96.7 % at ff_hot.
+``signoff run signoff/rssi.toml -j 6`` gives 97.1 % at tt, 97.0 % at
+ss_cold and 96.7 % at ff_hot with the low-threshold reset switches.
 
 As a hand check, the pump share equals the coupling MIM over the pump
 node's capacitance, 200 fF / 204.6 fF = 0.978 on the schematic against 0.977
@@ -407,7 +407,11 @@ the switches, as the mend was made, gave +3.0 %, +3.2 % and +2.8 % at
      - 52.10
      - +3.3 %
 
-The model holds all six figures within 10 %. Its slope of ln S against
+The comparison was not run again after the reset switches became
+pfet_01v8_lvt and the bias gained its fast branch. The bench's slopes then
+moved by 0.5 % or less (Rectifier bench, section 3), and the recorded
+coupling was measured again on the new stage. The model holds all six
+figures within 10 %. Its slope of ln S against
 power lies within 0.6 % of the bench's at every corner, and it puts the
 ff_hot rate at 2.275 times the ss_cold rate at -25 dBm, against 2.289 on
 the bench, which differ by 0.03 dB of input. The bench's earlier runs with

@@ -73,10 +73,11 @@ maximum step halved, and fails when the slope moves by more than 2 %.
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/rssi.toml -j 5`` (post
+The figures below come from ``signoff run signoff/rssi.toml -j 6`` (post
 logs under ``build/signoff/rssi/spec/rectifier/``) for the extracted
-netlist of the present stage, with its gate reset switches (Rectifier,
-section 1), ``vb`` from the extracted bias, vntol at 1 nV and runs of 240
+netlist of the present stage, with its low-threshold gate reset switches
+(Rectifier, section 1), ``vb`` from the extracted bias with its fast
+branch off, vntol at 1 nV and runs of 240
 cycles. The rows marked as before the switches come from
 ``signoff run signoff/rssi.toml -j 6`` on the stage without them. The
 earlier rows, with ``vb`` from a bench source at 0.25 V, are from the same
@@ -92,20 +93,20 @@ command before the bias was built, at the default vntol and with runs of
      - S at -35 dBm (V/s)
      - λ at -25 dBm (1/µs)
    * - tt
-     - bias, 211.4 mV
-     - 338.3
-     - 31.32
+     - bias, 211.3 mV
+     - 337.6
+     - 31.33
      - 0.060
    * - ss_cold
-     - bias, 368.0 mV
-     - 236.4
-     - 21.48
+     - bias, 367.9 mV
+     - 235.5
+     - 21.46
      - 0.033
    * - ff_hot
-     - bias, 79.6 mV
-     - 541.1
-     - 50.43
-     - 0.112
+     - bias, 79.4 mV
+     - 539.2
+     - 50.39
+     - 0.113
    * - tt, before the switches
      - bias, 211.4 mV
      - 336.4
@@ -141,15 +142,15 @@ With V_b from the replica every corner settles at both powers, and the
 slopes at -25 dBm lie within a factor of 2.3 of each other, where a fixed
 0.25 V spread them over more than three decades. The local slope of
 ln(S) is 0.238, 0.240 and 0.237 per dB at tt, ss_cold and ff_hot, so the
-corners spread by 3.47 dB of input at -25 dBm (``make spread``, from the
+corners spread by 3.48 dB of input at -25 dBm (``make spread``, from the
 same run), against 3.46 dB before the switches, well inside the 9 dB that
 the trim of the ribbon-tally architecture, section 4.2, covers. The gate
-share holds at 96.8 %, 97.2 % and 96.4 % at tt, ss_cold and ff_hot. The
-present stage's rates lie within 0.7 % of those before the switches, since
+share holds at 96.8 %, 97.2 % and 96.3 % at tt, ss_cold and ff_hot. The
+present stage's rates lie within 0.4 % of those before the switches, since
 its larger gate MIM on M2 makes up what the switches cost the gate share.
 
-The convergence check on the present stage gives 0.06 % at -25 dBm and
-0.12 % at -35 dBm (``signoff run signoff/rssi.toml -j 5``). Before the
+The convergence check on the present stage gives 0.05 % at -25 dBm and
+0.002 % at -35 dBm (``signoff run signoff/rssi.toml -j 6``). Before the
 switches, with ``vb`` from the bias, it gave 0.05 % at -25 dBm
 (336.4 V/s against 336.6 V/s) and 0.17 % at -35 dBm (31.11 V/s against
 31.17 V/s), and the centred pump levels move by
@@ -229,10 +230,12 @@ The coupling of the extracted stage moved as listed below, from
 The extracted slope at tt is 19.1 % under the schematic's at -25 dBm and
 18.2 % under it at -35 dBm, against the 15 % that the stage is to reach,
 so this is a miss and stays on the pending list. The present stage, with
-its gate reset switches and ``vb`` from the bias, gives 338.3 V/s and
+its gate reset switches and ``vb`` from the bias, gave 338.3 V/s and
 31.32 V/s extracted against 420.3 V/s and 38.74 V/s on the schematic
 (``signoff sim signoff/rssi.toml rectifier --schematic --corner tt``),
-19.5 % and 19.1 % under it. Diagnostic runs at tt,
+19.5 % and 19.1 % under it, before the switches became pfet_01v8_lvt. The
+schematic was not run again with them, and the extracted rates moved by
+0.2 % (337.6 V/s and 31.33 V/s). Diagnostic runs at tt,
 -25 dBm, on edited copies of the netlists outside the repository, started
 cold, locate the rest. Adding to the schematic only the parasitics that
 Magic gives an isolated MIM of each size and the drawn devices' junction

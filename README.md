@@ -50,3 +50,4 @@ The Makefile targets are listed below.
 | `make model-coupling` | record the extracted rectifier's coupling from its small-signal bench |
 | `make warm-start` | write the model's pump levels that start each run of the rectifier bench |
 | `make gate-bound` | the gate error that moves the rate at -25 dBm by 0.2 dB, from the model |
+| `make powerup-crossings` | the rectifier power-up bench at every crossing of supply and temperature, at three supply ramps, into `build/powerup/` |
